@@ -1,0 +1,34 @@
+PYTHON ?= python3
+VENV := .venv
+VPY := $(VENV)/bin/python
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all venv layout signoff test clean
+
+all: layout signoff
+
+$(VPY): requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install --quiet -r requirements.txt
+	touch $(VPY)
+
+venv: $(VPY)
+
+layout: build/gds/lvds_tx.gds
+
+build/gds/lvds_tx.gds: design/lvds_tx/lvds_tx.spice layout/floorplan.toml $(wildcard layout/*.py layout/*.tcl)
+	mkdir -p build/layout build/gds
+	$(PYTHON) layout/lvds_tx_layout.py --netlist design/lvds_tx/lvds_tx.spice \
+	    --floorplan layout/floorplan.toml --tcl build/layout/lvds_tx.tcl --gds $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) lvds_tx.tcl > magic.log 2>&1 \
+	    || { tail -40 magic.log; exit 1; }
+	test -s $@
+
+signoff: layout
+	signoff run signoff/lvds_tx.toml
+
+test: $(VPY)
+	$(VPY) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,89 @@
+Design review findings
+======================
+
+The plan was reviewed twice before any design work. The first review raised DR-1 to DR-12, and a second reading of the plan and the specification raised R2-1 to R2-3. Each finding is listed with the fix the design carries and the test or run that covers it. A finding whose test does not exist yet stands in ``signoff/pending`` under the row named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 34 25 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR-1
+     - high
+     - Switching the gates of the PMOS current sources loses about 1 pC from the 4.6 pF output common mode at every transition, so the common mode swings far beyond vos_pp and the sink leaves saturation at ss_hot.
+     - The MC gates are static and driven only by the common-mode loop. The data is carried by the PMOS switches MP1 and MP2 below them.
+     - Not built. The eye400 bench (vos_pp, sink_vds_min) and the DR-1 study at ss_hot come with the swing buffer and the pre-driver. Pending row ``bolvod:review:DR-1``.
+   * - DR-2
+     - high
+     - A CI run with every bench on the RC netlist takes about 135 minutes on two cores, and ngspice uses two threads a run by default.
+     - One ngspice thread a run, set in the sign-off configuration's spice init and in every deck. Transients are short and the dc bench reads its levels after 3 us. CI logs each step's time.
+     - The CI run timed on two cores, with its step times in the README.
+   * - DR-3
+     - high
+     - An NMOS pass device in the reference needs its gate near 2.5 V, which the reference amplifier cannot reach, so the voltage across R_REF falls well short of VREF.
+     - The reference drives a PMOS pass device from VDD into R_REF, and a matched PMOS copies the current into the sink diode.
+     - ``vref_error`` of the dc bench, printed at every corner and mismatch sample of ``signoff run``. The reference at fs and sf at both temperature extremes belongs to the crossings study, pending row ``bolvod:crossings:*``.
+   * - DR-4
+     - medium
+     - The res_high_po spread depends on the transistor section it is paired with, and at the crossings it reaches 0.821 and 1.218, so VOD leaves its window with 4% of other error.
+     - R_REF is at least 2 um wide and VOD is centred near 316 mV, leaving 3.5% for all other systematic error. A 2-bit trim of R_REF is the fall-back.
+     - The crossings study with the dc bench. Pending row ``bolvod:review:DR-4``.
+   * - DR-5
+     - medium
+     - A signed VOD in the low state fails both VOD rows, and a delta taken from signed values reads twice the VOD.
+     - ``vod`` is printed as a magnitude in each state. Only ``delta_vod`` and ``delta_vos`` are signed.
+     - ``tests/test_dc_post.py`` (magnitude and sign in both state orders) and ``tests/test_hand_vod.py`` (the dc bench at tt against I_OUT times 100 ohm in parallel with the two sense resistors).
+   * - DR-6
+     - medium
+     - With the common-mode amplifier inputs swapped the loop still has a balanced but unstable operating point, which an operating-point bench reports as a pass.
+     - The dc bench settles each state by a transient from the outputs at 0 V and at VDD.
+     - The dc bench in ``signoff run`` and ``start_spread``. The planted fault cmfb_swap is pending row ``bolvod:faults:*``.
+   * - DR-7
+     - medium
+     - The views and the trust check were in no CI step, and the Verilog-A model was only compared with the figures it was fitted to.
+     - CI runs ``make trust`` and ``make views`` after ``signoff run``, and the model is compared at 80 and 120 ohm.
+     - Not built. Pending row ``bolvod:review:DR-7``.
+   * - DR-8
+     - medium
+     - A netlist written to the committed path before the rebuilt check compares the file with itself.
+     - Sizing writes under build/ and ``make adopt`` alone updates design/.
+     - Not built, it comes with the netlist writer. Pending row ``bolvod:review:DR-8``.
+   * - DR-9
+     - low
+     - The whole common-mode loop lies inside the cell, so a bench cannot break it, and injecting at VREF measures the side path through the sink.
+     - The cmfb bench injects a common-mode current step into both outputs and reads the phase margin from the damping.
+     - Not built. Pending row ``bolvod:review:DR-9``.
+   * - DR-10
+     - low
+     - Bridge devices sized at ss_hot miss their tt operating point by design, which hides a real lookup error in the trust check.
+     - Each size carries a tt prediction, and the trust check refuses one recorded at another corner.
+     - Not built. Pending row ``bolvod:review:DR-10``.
+   * - DR-11
+     - low
+     - With the unity-gain frequency at a third of the output pole and a further pole just above it, the phase margin is about 54 degrees.
+     - The unity-gain frequency stays below half the output pole at every corner, and other poles lie at least 1.6 times above it.
+     - Not built, the cmfb bench at every corner. Pending row ``bolvod:review:DR-11``.
+   * - DR-12
+     - low
+     - For the 5 V devices the kit's ``sf`` is a fast NMOS and ``fs`` a slow one, so a crossing list of ss and ff misses the slowest NMOS.
+     - The crossings name fs and sf at both temperature extremes.
+     - The crossings study. Pending row ``bolvod:review:DR-12``.
+   * - R2-1
+     - high
+     - With a current source in each leg, the make-before-break overlap lets MC1 and MC2 both deliver their full current, and the parked drain of the idle source adds charge, so the common mode steps up at every transition.
+     - The drains of MC1 and MC2 are joined in one node above MP1 and MP2, so the overlap steers one total current.
+     - The schematic and layout carry the joined node (``ptop``). The transition study comes with the make-before-break pre-driver, pending row ``bolvod:review:R2-1``.
+   * - R2-2
+     - medium
+     - At the resistor extremes the systematic VOD error leaves almost no room for mismatch, and mismatch is sampled only at tt.
+     - Mismatch samples at both extreme crossings, outside CI.
+     - The crossings study, pending row ``bolvod:crossings:*``.
+   * - R2-3
+     - medium
+     - A loop that latches from one of the two starts passes every row, because vod and vos were printed once a state.
+     - The dc bench prints vod and vos for each state from each start, so the locked rows hold both starts.
+     - ``tests/test_dc_post.py`` (a latched start shows in vod and vos) and the vod and vos rows of ``signoff run``.

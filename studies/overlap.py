@@ -1,0 +1,87 @@
+"""Common-mode step at a switch overlap, with the current-source drains joined and split.
+
+Runs the schematic at tt with a 1010 pattern at 400 Mb/s and prints, for each variant,
+the range of the total current-source current and of the output common mode.
+"""
+
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+DECK = """overlap study, {variant} drains
+.lib {library} tt
+.include {netlist}
+vdd vdd 0 3.3
+vref vref 0 1.25
+vdin din 0 pulse(0 3.3 0 100p 100p 2.4n 5n)
+xdut vdd 0 din vref outp outn lvds_tx
+rload outp outn 100
+cloadp outp 0 2p
+cloadn outn 0 2p
+.control
+set num_threads=1
+tran 20p 2.5u 2u
+let itotal = i(v.xdut.vprobe1) + i(v.xdut.vprobe2)
+let vos = (v(outp) + v(outn)) / 2
+let itotal_max = vecmax(itotal)
+let itotal_min = vecmin(itotal)
+let vos_max = vecmax(vos)
+let vos_min = vecmin(vos)
+echo result itotal_pp $&itotal_max $&itotal_min vos_pp $&vos_max $&vos_min
+.endc
+.end
+"""
+
+
+def variant_netlist(text, variant):
+    """Puts a 0 V probe in each current-source drain, split or joined at ptop."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in ("xmc1", "xmc2"):
+            index = words[0][-1]
+            words[1] = f"mcd{index}"
+            line = " ".join(words)
+            if variant == "joined":
+                line += f"\nvprobe{index} mcd{index} ptop 0"
+            else:
+                line += f"\nvprobe{index} mcd{index} ptop{index} 0"
+        elif variant == "split" and words and words[0] in ("xmp1", "xmp2"):
+            words[3] = f"ptop{words[0][-1]}"
+            line = " ".join(words)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def run(variant, workdir):
+    library = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    netlist = workdir / f"lvds_tx_{variant}.spice"
+    netlist.write_text(variant_netlist((ROOT / "design/lvds_tx/lvds_tx.spice").read_text(), variant))
+    deck = workdir / f"overlap_{variant}.sp"
+    deck.write_text(DECK.format(variant=variant, library=library, netlist=netlist))
+    output = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
+                            text=True, timeout=1200).stdout
+    match = re.search(r"^result itotal_pp (\S+) (\S+) vos_pp (\S+) (\S+)", output, re.M)
+    if not match:
+        raise SystemExit(f"no result from the {variant} run:\n{output[-2000:]}")
+    imax, imin, vmax, vmin = (float(value) for value in match.groups())
+    return imax * 1e3, imin * 1e3, (vmax - vmin) * 1e3
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--workdir", default="build/studies/overlap")
+    workdir = pathlib.Path(parser.parse_args().workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    for variant in ("joined", "split"):
+        current_max, current_min, vos_pp = run(variant, workdir)
+        print(f"{variant}: source current {current_min:.2f} to {current_max:.2f} mA, "
+              f"common mode {vos_pp:.1f} mV pp")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,65 @@
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "design" / "lvds_tx" / "lvds_tx.spice"
+
+
+def kit_library():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise RuntimeError("PDK_ROOT is not set")
+    path = pathlib.Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise RuntimeError(f"no model library at {path}")
+    return path
+
+
+def instances(path=NETLIST):
+    """Instance lines of the lvds_tx subcircuit as (name, nets, model, parameters)."""
+    found = []
+    inside = False
+    for line in pathlib.Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == "lvds_tx"
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        positional = [word for word in words if "=" not in word]
+        parameters = {}
+        for word in words:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                parameters[key.lower()] = value
+        found.append((positional[0], positional[1:-1], positional[-1], parameters))
+    return found
+
+
+def run_bench(bench, corner, workdir, netlist=NETLIST):
+    """Runs a bench deck on the schematic with plain ngspice and returns its output."""
+    deck_lines = pathlib.Path(bench).read_text().splitlines()
+    deck = [
+        deck_lines[0],
+        f".lib {kit_library()} {corner}",
+        f".include {netlist}",
+        *deck_lines[1:],
+    ]
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "deck.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(
+        ["ngspice", "-b", "deck.sp"], cwd=workdir, capture_output=True, text=True, timeout=600
+    )
+    output = result.stdout + result.stderr
+    (workdir / "run.log").write_text(output)
+    if result.returncode != 0 or re.search(r"^Error|Fatal", output, re.M):
+        raise RuntimeError(f"ngspice failed on {bench}:\n{output[-2000:]}")
+    return output
