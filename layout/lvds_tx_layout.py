@@ -23,6 +23,10 @@ TAP_LAYERS = {
     "pmos": ("mvnsubdiff", "mvnsubdiffcont"),
 }
 RING_KIND = {"p": "nmos", "n": "pmos"}
+
+# contacted diffusion the 5 V generators draw between gates and at both ends
+FINGER_CONTACT = 0.29
+END_CONTACTS = 0.6
 PLAIN_LAYERS = ["nwell", "mvpsubdiff", "mvnsubdiff", "locali", "metal1", "metal2",
                 "metal3", "metal4", "metal5"]
 CONTACT_LAYERS = ["mvpsubdiffcont", "mvnsubdiffcont", "viali", "via1", "via2", "via3",
@@ -345,7 +349,7 @@ def build_items(instances, plan):
                 chosen = [int(piece) - 1] if piece else range(len(groups))
 
                 # pieces wider than a tap run are cut further
-                most = max(1, int((run - 0.6) // (length + 0.29)))
+                most = max(1, int((run - END_CONTACTS) // (length + FINGER_CONTACT)))
                 for group in chosen:
                     parts = spread(groups[group], math.ceil(groups[group] / most))
                     for part, fingers in enumerate(parts):
@@ -385,8 +389,8 @@ def slot_width(element, wiring):
 
 
 def with_taps(elements, kind, row, plan):
-    """a tap at each end of a run of devices and inside it, so no diffusion is
-    farther than half a run from a tap"""
+    # a tap closes every run of devices, so no diffusion is farther than half a
+    # run from a tap (latch-up rule LU.2 and LU.3)
     wiring = plan["wiring"]
     run = units(plan["taps"]["run"])
     gap = units(wiring["element_gap"])
@@ -493,7 +497,6 @@ def make_rows(items_of_rows, plan):
 
 
 def tall_elements(row):
-    """the leading resistors of a row that reaches up past the rows above it"""
     if not row.overhang:
         return []
     result = []
@@ -566,9 +569,9 @@ def reaches(below, start, goal):
 
 
 def place_row(row, index, left, incoming, below, wiring):
-    """Stubs going up share their channel with the stubs coming down from the row
-    above. A crossing of two nets fixes their track order there, and a stub moves
-    right only where that order would close a loop."""
+    # stubs going up share their channel with the stubs coming down from the row
+    # above; a crossing of two nets fixes their track order there, and a stub moves
+    # right only where that order would close a loop
     gap = units(wiring["element_gap"])
     space = units(wiring["stub_space"])
     narrow, wide = units(wiring["stub_width"]), units(wiring["wide_width"])
@@ -617,7 +620,7 @@ def place_row(row, index, left, incoming, below, wiring):
 
 
 def assign_tracks(nets, below, wiring):
-    """constrained left edge, top track first"""
+    # constrained left edge, top track first
     space = units(wiring["track_space"])
     above = {net: set() for net in nets}
     for upper, lowers in below.items():
@@ -706,8 +709,8 @@ def draw_pin(drawing, cell, element, pin, track):
 
 
 def draw_landings(drawing, space):
-    """Stubs of one net that meet its track from both sides may overlap or nearly
-    touch; each such group gets one filled span and one via."""
+    # stubs of one net that meet its track from both sides may overlap or nearly
+    # touch, so each such group gets one filled span and one via
     edge = units(0.05)
     for (track, _), stubs in drawing.landings.items():
         groups = []
@@ -746,7 +749,8 @@ def draw_guard_rings(drawing, regions, tracks_of, wiring):
         crossing = [t for t in tracks_of.get(region["net"], []) if y0 + half < t[0]
                     and t[1] < y1 - half]
         if not crossing:
-            print(f"warning: no {region['net']} track crosses the ring of {region['name']}")
+            print(f"warning: no {region['net']} track crosses the ring of {region['name']}",
+                  file=sys.stderr)
         for level in crossing:
             spot = (x0 - units(0.25), level[0], x0 + units(0.25), level[1])
             drawing.via(GUARD_CELL, "via1", grow(spot, -edge), "metal1", "metal2")
@@ -811,9 +815,8 @@ def layout(netlist, plan, pdk_root, probe_folder):
     for index, row in enumerate(rows):
         _, incoming = place_row(row, index, row.left, incoming, orders[index], wiring)
 
-    # channels
-    # a wide net is drawn wide where it serves a wide pin, else just wide enough for
-    # the vias to its metal5 trunk
+    # channels; a wide net is drawn wide where it serves a wide pin, else just wide
+    # enough for the vias to its metal5 trunk
     heights = {"narrow": units(wiring["track_width"]), "medium": units(wiring["medium_width"]),
                "wide": units(wiring["wide_width"])}
     channel_nets = [dict() for _ in range(len(rows) + 1)]
@@ -989,9 +992,10 @@ def write_tcl(rows, drawing, ports, tcl_path, gds_path, netlist):
             lines.append(f"port make {order[net]}")
 
     # the GDS goes out ahead of the full DRC, whose rules switch the CIF output style
+    gds = Path(gds_path).resolve()
     lines += [
-        f"file mkdir {Path(gds_path).parent}",
-        f"gds write {gds_path}",
+        f"file mkdir {gds.parent}",
+        f"gds write {gds}",
         "select top cell",
         "drc style drc(full)",
         "drc on",
