@@ -18,12 +18,12 @@ foreach level 1 0
     alterparam din_level=$level
     alterparam start_level=$start
     reset
-    * a start from a rail slews the common-mode amplifier output over about 1.7 V, which takes up to 13 us
-    tran 10n 16u
-    meas tran vp avg v(outp) from=15.8u to=16u
-    meas tran vn avg v(outn) from=15.8u to=16u
-    meas tran vr avg v(xdut.rtop) from=15.8u to=16u
-    meas tran vv avg v(vref) from=15.8u to=16u
+    * a start from a rail slews the common-mode amplifier output over about 1.5 V, which takes up to 8.5 us
+    tran 50n 10u
+    meas tran vp avg v(outp) from=9.8u to=10u
+    meas tran vn avg v(outn) from=9.8u to=10u
+    meas tran vr avg v(xdut.rtop) from=9.8u to=10u
+    meas tran vv avg v(vref) from=9.8u to=10u
     echo settled din $level start $start outp $&vp outn $&vn rtop $&vr vref $&vv
   end
 end

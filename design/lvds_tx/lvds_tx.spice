@@ -6,10 +6,10 @@ xrb1 VDD rb1 VSS sky130_fd_pr__res_high_po_0p35 l=30
 xrb2 rb1 rb2 VSS sky130_fd_pr__res_high_po_0p35 l=30
 xrb3 rb2 rb3 VSS sky130_fd_pr__res_high_po_0p35 l=30
 xrb4 rb3 nbias VSS sky130_fd_pr__res_high_po_0p35 l=30
-xmnb nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=8
+xmnb nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=20
 
 * reference amplifier
-xmrt rtail nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1
+xmrt rtail nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1
 xmr1 rd1 rtop rtail VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=4
 xmr2 gp VREF rtail VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=4
 xmr3 rd1 rd1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 nf=1
@@ -43,7 +43,7 @@ xrsn3 sn2 sn3 VSS sky130_fd_pr__res_high_po_1p41 l=10
 xrsn4 sn3 vcm VSS sky130_fd_pr__res_high_po_1p41 l=10
 
 * common-mode amplifier and compensation on the current-source gate
-xmct ctail nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 nf=1
+xmct ctail nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1
 xma1 cd1 vcm ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=1
 xma2 mcg VREF ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=1
 xma3 cd1 cd1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 nf=1
