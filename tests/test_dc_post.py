@@ -45,7 +45,7 @@ def values(stdout):
 
 
 def test_levels_at_tt():
-    rows = values(run_file(CASES / "tt.log").stdout)
+    rows = values(run_file(CASES / "tt.txt").stdout)
     assert rows["vod"] == pytest.approx([334.28] * 4)
     assert rows["vos"] == pytest.approx([1248.47] * 4)
     assert rows["delta_vod"] == [0.0]
@@ -106,14 +106,14 @@ def test_vref_error_keeps_the_largest_magnitude_and_its_sign(tmp_path, order):
 
 
 def test_missing_state_fails(tmp_path):
-    text = "\n".join((CASES / "tt.log").read_text().splitlines()[:-1]) + "\n"
+    text = "\n".join((CASES / "tt.txt").read_text().splitlines()[:-1]) + "\n"
     result = run(text, tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
 
 
 def test_garbled_number_fails(tmp_path):
-    text = (CASES / "tt.log").read_text().replace("outn 1.08133", "outn 1.0x133", 1)
+    text = (CASES / "tt.txt").read_text().replace("outn 1.08133", "outn 1.0x133", 1)
     result = run(text, tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
@@ -121,12 +121,12 @@ def test_garbled_number_fails(tmp_path):
 
 def test_failed_measure_fails(tmp_path):
     # ngspice leaves the variable name in place when a measure fails
-    text = (CASES / "tt.log").read_text().replace("outp 1.41561", "outp $&vp", 1)
+    text = (CASES / "tt.txt").read_text().replace("outp 1.41561", "outp $&vp", 1)
     assert run(text, tmp_path).returncode != 0
 
 
 def test_state_printed_twice_fails(tmp_path):
-    text = (CASES / "tt.log").read_text()
+    text = (CASES / "tt.txt").read_text()
     text += text.splitlines()[2] + "\n"
     assert run(text, tmp_path).returncode != 0
 
