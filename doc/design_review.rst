@@ -26,12 +26,12 @@ The plan was reviewed twice before any design work. The first review raised DR-1
      - high
      - An NMOS pass device in the reference needs its gate near 2.5 V, which the reference amplifier cannot reach, so the voltage across R_REF falls well short of VREF.
      - The reference drives a PMOS pass device from VDD into R_REF, and a matched PMOS copies the current into the sink diode.
-     - ``vref_error`` of the dc bench, printed at every corner and mismatch sample of ``signoff run``. The reference at fs and sf at both temperature extremes belongs to the crossings study, pending row ``bolvod:crossings:*``.
+     - ``vref_error`` of the dc bench, printed at every corner and mismatch sample of ``signoff run``, and at fs and sf, 3.0 V, -40 C and 125 C, in the crossings study (Studies, Crossings).
    * - DR-4
      - medium
      - The res_high_po spread depends on the transistor section it is paired with, and at the crossings it reaches 0.821 and 1.218, so VOD leaves its window with 4% of other error.
      - R_REF is at least 2 um wide and VOD is centred near 316 mV, leaving 3.5% for all other systematic error. A 2-bit trim of R_REF is the fall-back.
-     - The crossings study with the dc bench. Pending row ``bolvod:review:DR-4``.
+     - The crossings study with the dc bench (Studies, Crossings). The slow and cold start it found is pending row ``bolvod:crossings:slow_cold_start``.
    * - DR-5
      - medium
      - A signed VOD in the low state fails both VOD rows, and a delta taken from signed values reads twice the VOD.
@@ -41,7 +41,7 @@ The plan was reviewed twice before any design work. The first review raised DR-1
      - medium
      - With the common-mode amplifier inputs swapped the loop still has a balanced but unstable operating point, which an operating-point bench reports as a pass.
      - The dc bench settles each state by a transient from the outputs at 0 V and at VDD.
-     - The dc bench in ``signoff run`` and ``start_spread``. The planted fault cmfb_swap is pending row ``bolvod:faults:*``.
+     - The dc bench in ``signoff run`` and ``start_spread``, and the fault entry cmfb_swap, which ``signoff run`` plants and which fails the vos row.
    * - DR-7
      - medium
      - The views and the trust check were in no CI step, and the Verilog-A model was only compared with the figures it was fitted to.
@@ -71,17 +71,17 @@ The plan was reviewed twice before any design work. The first review raised DR-1
      - low
      - For the 5 V devices the kit's ``sf`` is a fast NMOS and ``fs`` a slow one, so a crossing list of ss and ff misses the slowest NMOS.
      - The crossings name fs and sf at both temperature extremes.
-     - The crossings study. Pending row ``bolvod:review:DR-12``.
+     - The crossings study names fs and sf at 3.0 V and 3.6 V, -40 C and 125 C (Studies, Crossings).
    * - R2-1
      - high
      - With a current source in each leg, the make-before-break overlap lets MC1 and MC2 both deliver their full current, and the parked drain of the idle source adds charge, so the common mode steps up at every transition.
      - The drains of MC1 and MC2 are joined in one node above MP1 and MP2, so the overlap steers one total current.
-     - The schematic and layout carry the joined node (``ptop``). The transition study comes with the make-before-break pre-driver, pending row ``bolvod:review:R2-1``.
+     - The schematic and layout carry the joined node (``ptop``). ``studies/overlap.py`` compares joined and split drains with the plain pre-driver (Studies, Joined current-source drains). The study with the make-before-break pre-driver is pending row ``bolvod:review:R2-1``.
    * - R2-2
      - medium
      - At the resistor extremes the systematic VOD error leaves almost no room for mismatch, and mismatch is sampled only at tt.
      - Mismatch samples at both extreme crossings, outside CI.
-     - The crossings study, pending row ``bolvod:crossings:*``.
+     - 40 mismatch samples at ss, 3.6 V, -40 C, resistors low, and at ff, 3.0 V, 125 C, resistors high (Studies, Mismatch at the extreme crossings).
    * - R2-3
      - medium
      - A loop that latches from one of the two starts passes every row, because vod and vos were printed once a state.

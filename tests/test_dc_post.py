@@ -27,13 +27,14 @@ def settled(high0, high1, low0, low1):
     return {(1, 0): high0, (1, 1): high1, (0, 0): low0, (0, 1): low1}
 
 
+def run_file(path):
+    return subprocess.run([sys.executable, str(POST), str(path)], capture_output=True, text=True)
+
+
 def run(text, tmp_path):
     path = tmp_path / "run.log"
     path.write_text(text)
-    result = subprocess.run(
-        [sys.executable, str(POST), str(path)], capture_output=True, text=True
-    )
-    return result
+    return run_file(path)
 
 
 def values(stdout):
@@ -52,10 +53,6 @@ def test_levels_at_tt():
     assert rows["delta_vos"] == [0.0]
     assert rows["start_spread"] == [0.0]
     assert rows["vref_error"] == pytest.approx([2.22])
-
-
-def run_file(path):
-    return subprocess.run([sys.executable, str(POST), str(path)], capture_output=True, text=True)
 
 
 def test_vod_is_a_magnitude_and_deltas_are_signed(tmp_path):

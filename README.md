@@ -37,3 +37,42 @@ Both install what they need into `.venv` on first use. CI runs `.ci/run`, which 
 | Python 3.11 | layout writer, bench post scripts, tests (pytest) |
 
 The sign-off is `signoff run signoff/lvds_tx.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, a row each with its reason.
+
+## Figures
+
+The dc figures below come from `signoff run signoff/lvds_tx.toml` on the RC-extracted netlist, in the CI run of commit 5ace558 on a clean clone pinned to two cores. VOD and VOS agree within 0.1 mV between the two states and the two starts, so each is given once. All figures are in mV.
+
+| Corner | vod | vos | delta_vod | delta_vos | start_spread | vref_error |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 312.6 | 1246.3 | 0.00 | 0.02 | 0.00 | 0.68 |
+| ss_hot | 260.4 | 1244.8 | 0.01 | 0.01 | 0.00 | 1.08 |
+| ff_cold | 374.2 | 1247.2 | 0.00 | 0.04 | 0.00 | 0.42 |
+| sf | 312.9 | 1246.4 | -0.01 | 0.03 | 0.00 | 0.64 |
+| fs | 312.3 | 1246.2 | 0.00 | 0.03 | 0.00 | 0.74 |
+
+In the 40 mismatch samples at tt, vod lies between 308.3 and 317.1 mV and vos between 1233.3 and 1269.9 mV. The mean plus or minus three sigma of delta_vos reaches 2.32 mV, and that of delta_vod 0.02 mV. The layout's bounding box is 26815 um2.
+
+## Layout
+
+`make layout` runs `layout/lvds_tx_layout.py`, which reads the schematic and the floorplan `layout/floorplan.toml`, generates each device with Magic's device generators, reads the generated geometry back and writes the Magic Tcl that draws and wires the whole block in batch. The GDS is written to `build/gds/lvds_tx.gds` and never committed. The top cell `lvds_tx` holds one sub-cell for each of the bias, reference, sink, common-mode loop, bridge and pre-driver, and the guard rings: a p+ ring on VSS round the bridge NMOS, the sink and the pre-driver NMOS, and an n+ ring on VDD in each of the two nwells. The sense resistors sit in one row, interleaved D P N N P P N N P D with shorted dummies at the ends. Every port and the inner net `rtop` is labelled in the top cell.
+
+## CI
+
+`.ci/run` was timed once on a clean clone of commit 5ace558, pinned to two cores with `taskset -c 0,1` and with an empty HOME. The whole run took 1214 s.
+
+| Step | Time |
+| --- | --- |
+| Install (the packages were already on the machine) | 11 s |
+| Layout | 8 s |
+| Tests | 9 s |
+| `signoff run`: lock, DRC, LVS and extraction | 45 s |
+| `signoff run`: dc at 5 corners and 40 mismatch samples | 428 s |
+| `signoff run`: the three planted faults | 757 s |
+
+Every ngspice run uses one thread and the KLU solver, which halved the time of a transient on the extracted netlist. The dc bench steps at most 50 ns, which gave the same settled levels as 10 ns in half the time.
+
+## Open items
+
+`signoff/pending` lists everything that is not met or not built, a row each. The three eye400 rows fail because the eye bench does not exist yet. The rows starting with `bolvod:` are the tool's and the studies' own, and `signoff` does not read them. Note that `signoff` refuses a pending row under which nothing fails, so the stretch rows whose benches are missing (eye_width, vos_pp, eye_height_600, bit_errors_600, rise, fall, phase_margin) appear only in the `bolvod:` rows of the parts they wait for.
+
+The common-mode loop settles slowly from a start at VDD, because the amplifier slews the current-source gate with less than 1 uA. At the locked corners it settles within 8.5 us, so the dc bench reads its levels at 10 us. At ss and fs, 3.0 V and -40 C it needs up to 20 us (Studies, Crossings).
