@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before any design work. The first review raised DR-1 to DR-12, and a second reading of the plan and the specification raised R2-1 to R2-3. Each finding is listed with the fix the design carries and the test or run that covers it. A finding whose test does not exist yet stands in ``signoff/pending`` under the row named here.
+Two readings of the plan and the specification, made before any design work, found the cases below: DR-1 to DR-12 in the first and R2-1 to R2-3 in the second. Each is listed with the fix the design carries and the test or run that covers it. A finding whose test does not exist yet stands in ``signoff/pending`` under the row named here.
 
 .. list-table::
    :header-rows: 1
