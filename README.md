@@ -24,7 +24,7 @@ The schematic is `design/lvds_tx/lvds_tx.spice`. Its instance lines are the size
 | `make` | builds the layout (`make layout`) and runs the sign-off (`make signoff`) |
 | `make test` | runs the tests |
 
-Both install what they need into `.venv` on first use. CI runs `.ci/run`, which installs the packages, builds the layout, runs `make test` and `signoff run signoff/lvds_tx.toml`, and prints `signoff/pending`.
+`make test` installs pytest into `.venv` on first use. `make` needs only the tools listed below. CI runs `.ci/run`, which installs the packages, builds the layout, runs `make test` and `signoff run signoff/lvds_tx.toml`, and prints `signoff/pending`.
 
 ## Tools
 
