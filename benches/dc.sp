@@ -1,6 +1,6 @@
 lvds_tx dc levels, each state settled from both starts
 
-.param vdd=3.3 din_level=1 start_level=0
+.param din_level=1 start_level=0
 vdd vdd 0 {vdd}
 vss vss 0 0
 vref vref 0 1.25

@@ -1,7 +1,7 @@
 Studies
 =======
 
-These runs are made outside CI. Each names the command that made it. All of them ran on the design of commit d373e69.
+These runs are made outside CI. Each names the command that made it and the design it ran on. The crossings and the mismatch at the extreme crossings ran on the design of commit d373e69, before the swing buffer and the make-before-break pre-driver. The other sections ran on the schematic that adds them.
 
 Crossings
 ---------
@@ -105,10 +105,154 @@ Mismatch is sampled only at tt in CI, where VOD has the most room. At the two cr
 
 Every sample keeps VOD inside 250 to 400 mV, with 17.6 mV left at the high end and 5.6 mV at the low end. The trim of R_REF is therefore not adopted.
 
+Data at 400 Mb/s
+----------------
+
+``python3 studies/transitions.py CORNER`` runs the schematic with 16 bits of 1010 and then 800 bits (2 us) of PRBS7 at 400 Mb/s into 100 ohm and 2 pF a side, from the operating point of the first bit. A 0 V source in the joined drain of MC1 and MC2 reads their current. The figures are taken over the PRBS7 part, and the current and the on level are compared with their values at the operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Common mode (mV pp)
+     - Lowest sink drain (mV)
+     - Sink VDSsat (mV)
+     - Source current (mA, and its range in %)
+     - On level (mV)
+     - On level kick, and what is left one bit later (mV)
+   * - tt
+     - 78.8
+     - 967
+     - 512
+     - 3.18, -0.22 to +1.52
+     - 306
+     - 86, -0.6
+   * - ss_hot
+     - 97.9
+     - 927
+     - 599
+     - 2.64, -0.41 to +1.94
+     - 304
+     - 76, -13.4
+   * - ss_cold_high
+     - 85.3
+     - 982
+     - 398
+     - 2.89, -0.32 to +1.96
+     - 307
+     - 77, -1.7
+   * - ff_cold
+     - 72.1
+     - 962
+     - 449
+     - 3.81, -0.23 to +1.28
+     - 307
+     - 95, -2.2
+
+The common mode moves by less than 100 mV peak to peak, against the 150 mV of the vos_pp row, and the sink drain stays at least 330 mV above the saturation voltage of MS, so the sink never leaves saturation during data (DR-1). The current of MC1 and MC2 stays within 2% of its static value through every transition.
+
+Each turn-on of a PMOS switch dumps about 0.3 pC of gate charge into the on level, which kicks it up by 76 to 95 mV. The flipped follower of the swing buffer pulls it back within about 1 ns, but it overshoots below its level and climbs back at the rate that its bias current allows. At ss_hot 13.4 mV (18% of the kick) is still left at the next edge, so the level is not back within 10% of its kick inside one bit there. A larger bias current of the follower shortens this (10.2 mV with half as much again), at a cost in supply current. The effect on the output is small, because the source current stays within 2%. The miss stands in ``signoff/pending`` as ``bolvod:buffer:recovery``.
+
+Switch levels
+-------------
+
+``python3 studies/levels.py CORNER`` runs an operating point of the schematic with DIN high and reads the on level of the PMOS switches, the voltage left across MC1 and MC2 (VDD minus ptop), the off switch's current and the sink's drain voltage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - On level (mV)
+     - VDD - ptop (mV)
+     - VDSsat of MC1 (mV)
+     - Off switch (A)
+     - Sink drain, VDSsat (mV)
+   * - tt
+     - 306
+     - 917
+     - 453
+     - 1.8e-27
+     - 979, 512
+   * - ss_hot
+     - 304
+     - 695
+     - 544
+     - 1.5e-18
+     - 947, 599
+   * - ff_cold
+     - 307
+     - 1170
+     - 385
+     - 1.2e-35
+     - 975, 449
+   * - ss_cold_high
+     - 307
+     - 652
+     - 379
+     - 4.3e-31
+     - 998, 398
+   * - ff_hot_low_3v0
+     - 303
+     - 670
+     - 588
+     - 2.6e-17
+     - 893, 676
+   * - ff_hot_high_3v0
+     - 305
+     - 816
+     - 499
+     - 5.3e-19
+     - 974, 587
+
+MC1 and MC2 keep at least 0.6 V at ss_hot (695 mV) and at every crossing listed. The off switch, with its gate at VDD, carries far less than 1 uA at ff and 125 C. Note that the figure is the model's channel current alone, without the junction leakage of its drain.
+
+Common-mode loop
+----------------
+
+The cmfb bench injects a 10 uA step into each output and records the common mode and the injected current. Its post script divides their Fourier transforms to get the closed-loop common-mode impedance, takes the loop's integrator gain from it between 30 and 100 kHz, and rebuilds the loop gain, from which it reads the unity-gain frequency and the phase margin (DR-9). ``python3 studies/loop_ac.py --corner CORNER`` breaks the loop at the gate of xma1 on the schematic and runs an AC analysis. The two were run on the schematic, the bench with ``signoff sim signoff/lvds_tx.toml cmfb --schematic --corner CORNER``. Both states gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bench phase margin (degrees)
+     - Broken-loop phase margin (degrees)
+     - Bench unity-gain frequency (MHz)
+     - Broken-loop unity-gain frequency (MHz)
+   * - tt
+     - 54.7
+     - 53.1
+     - 4.70
+     - 4.44
+   * - ss_hot
+     - 63.8
+     - 61.8
+     - 2.62
+     - 2.46
+   * - ff_cold
+     - 50.6
+     - 49.1
+     - 7.05
+     - 6.66
+   * - sf
+     - 52.9
+     - 51.6
+     - 5.66
+     - 5.35
+   * - fs
+     - 56.2
+     - 54.3
+     - 3.84
+     - 3.63
+
+The bench reads 1.3 to 2.0 degrees and 4 to 7% above the broken loop at every corner, because the amplifier's mirror pole, near 80 MHz, hardly shows in the response. A first bench that read the damping from the ratio of two extrema of the response read 5 to 6 degrees high, because the drain capacitance of the sink and the current sources puts a pole-zero pair below 1 MHz into the output impedance, whose phase lag near crossover hardly shows in the ringing.
+
+The loop meets 60 degrees only at ss_hot. Against the design of commit 3289114 (59.5 degrees at tt), the lower on level of the PMOS switches costs about 3 degrees and the reservoir on ptop about 3.5 degrees more (56.6 degrees at tt without it). The stretch row phase_margin therefore misses at four corners, and the unity-gain frequency is above half the output pole wherever the margin is below 63.4 degrees (DR-11). The loop is redesigned with its bias taken from the reference, and these misses stand in ``signoff/pending``.
+
 Joined current-source drains
 ----------------------------
 
-``python3 studies/overlap.py`` runs the schematic at tt with a 1010 pattern at 400 Mb/s into 100 ohm and 2 pF a side, once with the drains of MC1 and MC2 joined (the design) and once with a drain for each leg, and reads the total current-source current and the output common mode over the last 0.5 us.
+``python3 studies/overlap.py`` runs the schematic at tt with a 1010 pattern at 400 Mb/s into 100 ohm and 2 pF a side, once with the drains of MC1 and MC2 joined (the design) and once with a drain for each leg, and reads the total current-source current and the output common mode over the last 0.5 us. In the split variant each drain carries half of the reservoir capacitor xcp.
 
 .. list-table::
    :header-rows: 1
@@ -117,10 +261,10 @@ Joined current-source drains
      - Current-source current (mA)
      - Common mode (mV pp)
    * - joined
-     - 0.09 to 3.94
-     - 139.3
+     - 3.17 to 3.22
+     - 66.8
    * - split
-     - 0.12 to 5.85
-     - 175.6
+     - 2.53 to 3.47
+     - 365.5
 
-The plain pre-driver overlaps the switches on one edge and leaves a gap on the other. With split drains the overlap lets both sources deliver their current, and the total reaches 5.85 mA. With joined drains it stays below 3.94 mA, and the common mode moves 36 mV less. The gap, in which both switches are off, empties the current sources in both variants. That is the make-before-break pre-driver's to remove, so R2-1 stays pending until it is drawn.
+With split drains the source behind an open switch has nowhere to send its current, so its drain rises toward VDD and the source stops. When its switch closes, the drain charge goes into the output and the source takes time to come back, so the total swings by 0.94 mA and the common mode by 366 mV. With the drains joined and both switches conducting through the overlap, the total stays within 1.3% of 3.18 mA, and the common mode moves 67 mV (R2-1). Before the make-before-break pre-driver, the plain one of commit 3289114 emptied the sources in the gap between its switches (0.09 to 3.94 mA, 139 mV).

@@ -423,7 +423,7 @@ def make_rows(items_of_rows, plan):
     every = units(wiring["wide_stub_every"])
     target = units(plan["layout"]["width"])
     gap = units(wiring["element_gap"])
-    rows = []
+    devices_of = []
     for row_plan, items in zip(plan["row"], items_of_rows):
         kind = row_plan["kind"]
         devices, previous = [], {"up": set(), "down": set()}
@@ -446,7 +446,24 @@ def make_rows(items_of_rows, plan):
                 first, second = second, first
             previous = {"up": {first}, "down": {second}}
             devices.append(resistor_element(label, block, variant, (first, second)))
+        devices_of.append(devices)
 
+    # a row paired with another takes the wider of each two devices in order, so
+    # that the stubs of both rows reach the channel between them in line
+    names = [row_plan["name"] for row_plan in plan["row"]]
+    for row_plan, devices in zip(plan["row"], devices_of):
+        if "pair" in row_plan:
+            if row_plan["pair"] not in names:
+                sys.exit(f"row {row_plan['name']}: no row {row_plan['pair']} to pair with")
+            for element, other in zip(devices, devices_of[names.index(row_plan["pair"])]):
+                right = max(element.width, other.width)
+                for each in (element, other):
+                    each.outline = (each.outline[0], each.outline[1],
+                                    each.outline[0] + right, each.outline[3])
+
+    rows = []
+    for row_plan, devices in zip(plan["row"], devices_of):
+        kind = row_plan["kind"]
         for element in devices:
             for pin in element.pins:
                 pin.wide = pin.net in wide_nets and element.block in wide_blocks

@@ -10,6 +10,8 @@ import pathlib
 import re
 import subprocess
 
+from corners import spinit
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 DECK = """overlap study, {variant} drains
@@ -37,6 +39,14 @@ echo result itotal_pp $&itotal_max $&itotal_min vos_pp $&vos_max $&vos_min
 """
 
 
+def _halve(word):
+    for key in ("w=", "nf="):
+        if word.startswith(key):
+            value = float(word[len(key):]) / 2
+            return f"{key}{value:g}"
+    return word
+
+
 def variant_netlist(text, variant):
     """Puts a 0 V probe in each current-source drain, split or joined at ptop."""
     lines = []
@@ -53,6 +63,14 @@ def variant_netlist(text, variant):
         elif variant == "split" and words and words[0] in ("xmp1", "xmp2"):
             words[3] = f"ptop{words[0][-1]}"
             line = " ".join(words)
+        elif variant == "split" and words and words[0] == "xcp":
+            # half of the drain reservoir on each split drain
+            halves = []
+            for index in ("1", "2"):
+                half = [f"xcp{index}", words[1], f"ptop{index}", *words[3:]]
+                half = [_halve(word) for word in half]
+                halves.append(" ".join(half))
+            line = "\n".join(halves)
         lines.append(line)
     return "\n".join(lines) + "\n"
 
@@ -61,6 +79,7 @@ def run(variant, workdir):
     library = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
     netlist = workdir / f"lvds_tx_{variant}.spice"
     netlist.write_text(variant_netlist((ROOT / "design/lvds_tx/lvds_tx.spice").read_text(), variant))
+    spinit(workdir)
     deck = workdir / f"overlap_{variant}.sp"
     deck.write_text(DECK.format(variant=variant, library=library, netlist=netlist))
     output = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,

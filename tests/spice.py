@@ -43,6 +43,24 @@ def instances(path=NETLIST):
     return found
 
 
+def kit_spinit(workdir):
+    """Puts the kit's ngspice init in the run folder.
+
+    Without its hsa compatibility mode ngspice bins a device of several fingers by its
+    total width, which picks the wrong model bin for the 5 V devices.
+    """
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise RuntimeError("PDK_ROOT is not set")
+    source = pathlib.Path(pdk_root) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    if not source.is_file():
+        raise RuntimeError(f"no ngspice init at {source}")
+    text = source.read_text()
+    if "ngbehavior=hsa" not in text:
+        raise RuntimeError(f"{source} does not select the hsa compatibility mode")
+    pathlib.Path(workdir, ".spiceinit").write_text(text)
+
+
 def run_bench(bench, corner, workdir, netlist=NETLIST):
     """Runs a bench deck on the schematic with plain ngspice and returns its output."""
     deck_lines = pathlib.Path(bench).read_text().splitlines()
@@ -50,10 +68,12 @@ def run_bench(bench, corner, workdir, netlist=NETLIST):
         deck_lines[0],
         f".lib {kit_library()} {corner}",
         f".include {netlist}",
+        ".param vdd=3.3",
         *deck_lines[1:],
     ]
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
+    kit_spinit(workdir)
     (workdir / "deck.sp").write_text("\n".join(deck) + "\n")
     result = subprocess.run(
         ["ngspice", "-b", "deck.sp"], cwd=workdir, capture_output=True, text=True, timeout=600

@@ -55,14 +55,73 @@ xmc1 ptop mcg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=20
 xmc2 ptop mcg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=20
 xmp1 OUTP gop ptop VDD sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=20
 xmp2 OUTN gon ptop VDD sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=20
-xmn1 OUTP gop nbot VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=20
-xmn2 OUTN gon nbot VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=20
+xmn1 OUTP gnp nbot VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=20
+xmn2 OUTN gnn nbot VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=20
 
-* pre-driver, rail to rail until the swing buffer is in
-xmi1p d1 DIN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2
-xmi1n d1 DIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1
-xmi2p gon d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=8
-xmi2n gon d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=5
-xmi3p gop gon VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=8
-xmi3n gop gon VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=5
+* reservoir on the joined drains, which holds the source current through the switch overlap
+xcp VSS ptop VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=10 nf=48
+
+* swing buffer, holding the on level of the PMOS switches at a quarter of VREF
+xmbn pbias nd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=6 nf=2
+xmbp pbias pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=2
+xmbt btail pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=2
+xmb1 bd1 rr6 btail VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=4
+xmb2 vb von btail VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=4
+xmb3 bd1 bd1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=1
+xmb4 vb bd1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=1
+xcv VSS vb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=5 nf=4
+
+* output stage of the buffer, a flipped follower that sinks the charge of every switch turn-on
+xmfb bx pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=16
+xmf1 bx vb von VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=8
+xmf2 von bx VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=8
+xcb VDD von VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=10 nf=24
+
+* pre-driver input; the pass gate stands in for an inverter delay, so DIN and its complement arrive together
+xmi1p x0 DIN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2
+xmi1n x0 DIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1
+xmi2p d2 x0 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2
+xmi2n d2 x0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1
+xmt1p d1 VSS x0 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1
+xmt1n d1 VDD x0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1
+
+* delay chains that set the switch overlap
+xmy1p e1 d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2
+xmy1n e1 d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1
+xmy2p d1d e1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2
+xmy2n d1d e1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1
+xmy3p e2 d2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2
+xmy3n e2 d2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1
+xmy4p d2d e2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2
+xmy4n d2d e2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1
+
+* overlap gates: a switch turns on at the DIN edge and off at the delayed edge
+xmg1p pa d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2
+xmg2p pa d1d VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2
+xmg1n pa d1 pax VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2
+xmg2n pax d1d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2
+xmg3p na d2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2
+xmg4p na d2d VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2
+xmg3n na d2 nax VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2
+xmg4n nax d2d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2
+xmh1p pny d2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=4
+xmh2p pn d2d pny VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=4
+xmh1n pn d2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1
+xmh2n pn d2d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1
+xmh3p nny d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=4
+xmh4p nn d1d nny VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=4
+xmh3n nn d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1
+xmh4n nn d1d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1
+
+* PMOS switch gates, between VDD and the buffered on level
+xmw1p gop pa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=4
+xmw1n gop pa von VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=4
+xmw2p gon na VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=4
+xmw2n gon na von VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=4
+
+* NMOS switch gates, rail to rail
+xmv1p gnn pn VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=6
+xmv1n gnn pn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=3
+xmv2p gnp nn VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=6
+xmv2n gnp nn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=3
 .ends

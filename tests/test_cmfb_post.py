@@ -1,0 +1,217 @@
+import importlib.util
+import math
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "cmfb"
+POST = ROOT / "benches" / "cmfb_post.py"
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+cmfb_post = load("cmfb_post", POST)
+make_cases = load("make_cases", CASES / "make_cases.py")
+
+
+def run_file(path):
+    return subprocess.run([sys.executable, str(POST), str(path)], capture_output=True, text=True)
+
+
+def run(log, tmp_path, files=("pm_60_5", "pm_59_5")):
+    for name in files:
+        shutil.copy(CASES / name, tmp_path / name)
+    path = tmp_path / "run.log"
+    path.write_text(log)
+    return run_file(path)
+
+
+def values(stdout):
+    rows = {}
+    for line in stdout.splitlines():
+        name, value = line.split(" = ")
+        rows.setdefault(name, []).append(float(value))
+    return rows
+
+
+def ratio(margin):
+    return 1 / math.tan(math.radians(margin))
+
+
+def write_two_pole(tmp_path, name, zeta, ugf, pole=0.0):
+    make_cases.write(tmp_path / name, make_cases.response(*make_cases.two_pole(zeta, ugf), pole))
+    log = tmp_path / "run.log"
+    log.write_text(f"response din 1 file {name}\nresponse din 0 file {name}\n")
+    return log
+
+
+def test_margin_just_above_and_below_60():
+    result = run_file(CASES / "high_first.txt")
+    assert result.returncode == 0, result.stderr
+    rows = values(result.stdout)
+    assert rows["phase_margin"] == pytest.approx([60.5, 59.5], abs=0.1)
+    assert rows["ugf_mhz"] == pytest.approx([4.5, 4.5], rel=0.01)
+    assert rows["ugf_ratio"] == pytest.approx([ratio(60.5), ratio(59.5)], rel=0.01)
+
+
+def test_each_state_keeps_its_own_margin_in_either_order():
+    rows = values(run_file(CASES / "low_first.txt").stdout)
+    assert rows["phase_margin"] == pytest.approx([59.5, 60.5], abs=0.1)
+    assert rows["ugf_ratio"] == pytest.approx([ratio(59.5), ratio(60.5)], rel=0.01)
+
+
+def test_overdamped_response_is_read_like_any_other():
+    # zeta 1.5 leaves no opposite extremum, and the margin is still read from the loop gain
+    result = run_file(CASES / "overdamped.txt")
+    assert result.returncode == 0, result.stderr
+    rows = values(result.stdout)
+    assert rows["phase_margin"] == pytest.approx([make_cases.margin(1.5)] * 2, abs=0.1)
+    assert rows["ugf_mhz"] == pytest.approx([2.0, 2.0], rel=0.01)
+
+
+def test_open_loop_has_no_peak_and_fails():
+    result = run_file(CASES / "open_loop.txt")
+    assert result.returncode != 0
+    assert "no peak" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("ugf, passes", [(1.05e6, True), (0.95e6, False)])
+def test_lowest_unity_gain_frequency(tmp_path, ugf, passes):
+    result = run_file(write_two_pole(tmp_path, "slow", 0.6, ugf))
+    assert (result.returncode == 0) == passes, result.stderr
+    if passes:
+        assert values(result.stdout)["ugf_mhz"] == pytest.approx([1.05, 1.05], rel=0.01)
+
+
+@pytest.mark.parametrize("spread, passes", [(0.019, True), (0.021, False)])
+def test_loop_gain_must_be_an_integrator_in_the_k_band(tmp_path, spread, passes):
+    # a finite-gain amplifier K/(s + p) reads K w^2/(w^2 + p^2), lower at the bottom of the band
+    low, high = (2 * math.pi * frequency for frequency in cmfb_post.K_BAND)
+    pole = math.sqrt(spread / (1 / low**2 - 1 / high**2))
+    result = run_file(write_two_pole(tmp_path, "leaky", 0.6, 4.5e6, pole))
+    assert (result.returncode == 0) == passes, result.stderr
+
+
+def synthetic(peak, offset, tail_spread):
+    """A settled response: baseline, a step to peak, then a tail that ends at offset."""
+    times = [index * 1e-9 for index in range(1000)]
+    drives = [0.0 if index < 100 else 1e-5 for index in range(1000)]
+    levels = []
+    for index in range(1000):
+        if index < 100:
+            levels.append(0.0)
+        elif index < 120:
+            levels.append(offset + peak * (index - 100) / 20)
+        elif index < 900:
+            levels.append(offset + peak * (900 - index) / 780)
+        else:
+            levels.append(offset + tail_spread * (index % 2))
+    return times, levels, drives
+
+
+@pytest.mark.parametrize("peak, passes", [(1.01e-3, True), (0.99e-3, False)])
+def test_peak_must_stand_above_the_final_offset(peak, passes):
+    response = synthetic(peak, 1e-3, 0.0)
+    if passes:
+        cmfb_post.check_response(*response)
+    else:
+        with pytest.raises(cmfb_post.BenchError, match="no peak"):
+            cmfb_post.check_response(*response)
+
+
+@pytest.mark.parametrize("tail, passes", [(0.0099e-3, True), (0.0101e-3, False)])
+def test_response_must_settle_within_the_record(tail, passes):
+    # the peak stands 1 mV above the mean of the tail, which is the final level
+    response = synthetic(1e-3 + tail / 2, 0.0, tail)
+    if passes:
+        cmfb_post.check_response(*response)
+    else:
+        with pytest.raises(cmfb_post.BenchError, match="not settled"):
+            cmfb_post.check_response(*response)
+
+
+def run_edited(tmp_path, edit):
+    """Runs the high_first case with its din 1 response passed through edit."""
+    lines = (CASES / "pm_60_5").read_text().splitlines()
+    # the edits see the columns line first, as ngspice writes it
+    comments = [line for line in lines if line.startswith("#")]
+    lines = [line for line in lines if not line.startswith("#")]
+    (tmp_path / "pm_60_5").write_text("\n".join(comments + edit(lines)) + "\n")
+    shutil.copy(CASES / "pm_59_5", tmp_path / "pm_59_5")
+    shutil.copy(CASES / "high_first.txt", tmp_path / "run.log")
+    result = run_file(tmp_path / "run.log")
+    assert result.stdout == ""
+    return result
+
+
+def test_truncated_record_fails(tmp_path):
+    result = run_edited(tmp_path, lambda lines: lines[:150])
+    assert result.returncode != 0
+    assert "not settled" in result.stderr
+
+
+def test_garbled_number_fails(tmp_path):
+    def garble(lines):
+        lines[300] = lines[300].replace("e", "x", 1)
+        return lines
+    result = run_edited(tmp_path, garble)
+    assert result.returncode != 0
+    assert "unreadable line" in result.stderr
+
+
+def test_other_columns_fail(tmp_path):
+    result = run_edited(tmp_path, lambda lines: [" time v(outp) drive"] + lines[1:])
+    assert result.returncode != 0
+    assert "columns" in result.stderr
+
+
+def test_flat_drive_fails(tmp_path):
+    result = run_edited(tmp_path, lambda lines: lines[:1] + [
+        " ".join(line.split()[:2] + ["0"]) for line in lines[1:]])
+    assert result.returncode != 0
+    assert "does not step" in result.stderr
+
+
+def test_missing_state_fails(tmp_path):
+    result = run("response din 1 file pm_60_5\n", tmp_path)
+    assert result.returncode != 0
+    assert "no response for din low" in result.stderr
+    assert result.stdout == ""
+
+
+def test_state_printed_twice_fails(tmp_path):
+    log = "response din 1 file pm_60_5\nresponse din 0 file pm_59_5\nresponse din 1 file pm_59_5\n"
+    result = run(log, tmp_path)
+    assert result.returncode != 0
+    assert "printed twice" in result.stderr
+
+
+def test_garbled_log_line_fails(tmp_path):
+    result = run("response din 1 file pm_60_5\nresponse din 0 fle pm_59_5\n", tmp_path)
+    assert result.returncode != 0
+    assert "unreadable line" in result.stderr
+    assert result.stdout == ""
+
+
+def test_missing_response_file_fails(tmp_path):
+    result = run("response din 1 file pm_60_5\nresponse din 0 file pm_59_5\n", tmp_path,
+                 files=("pm_60_5",))
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+    assert result.stdout == ""
+
+
+def test_missing_log_fails(tmp_path):
+    result = run_file(tmp_path / "absent.txt")
+    assert result.returncode != 0
+    assert result.stdout == ""

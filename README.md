@@ -6,6 +6,10 @@ Bolvod is a gm/ID and mismatch sizing tool for analog blocks on SKY130. It is pr
 
 The output stage is an H-bridge. Two PMOS current sources (MC1, MC2) with a static gate feed one node (`ptop`), from which the PMOS switches MP1 and MP2 steer the current into OUTP or OUTN. The NMOS switches MN1 and MN2 return it through one long-L NMOS sink (MS). The sink mirrors a reference current set by VREF across the on-chip resistor R_REF, so the output current is the same in both states. A common-mode loop senses the output common mode on two res_high_po resistors and drives the common gate of MC1 and MC2 until the common mode equals VREF. The amplifier tails are biased from a resistor to VDD, so no part of the block has a zero-current state.
 
+The gates of MP1 and MP2 swing between VDD and an on level `von` of a quarter of VREF (about 0.31 V), taken from a tap of R_REF. At that level MC1 and MC2 keep at least 0.6 V at ss_hot. The swing buffer holds `von`: a PMOS-input amplifier compares it with the tap and drives a flipped follower (xmf1, xmf2), which sinks the gate charge that every switch turn-on dumps into `von`, with a MOS reservoir capacitor (xcb) on the node. The buffer's bias is a copy of the reference current.
+
+The pre-driver turns DIN into four gate signals, one for each switch. A pass gate matches the first inverter, so DIN and its complement reach the logic together. A NAND gate of DIN and a delayed copy of it turns a PMOS switch on at the DIN edge and off at the delayed edge, and a NOR gate does the same for the NMOS switches, so each pair is make-before-break. Through the overlap both switches of a pair conduct, and a MOS capacitor on `ptop` (xcp) holds the current-source drains, so the current of MC1 and MC2 stays within about 2% of its static value.
+
 | Port | Direction | Description |
 | --- | --- | --- |
 | VDD | supply | 3.3 V, 3.0 to 3.6 V |
@@ -15,7 +19,7 @@ The output stage is an H-bridge. Two PMOS current sources (MC1, MC2) with a stat
 | OUTP | output | high when DIN is high |
 | OUTN | output | low when DIN is high |
 
-The schematic is `design/lvds_tx/lvds_tx.spice`. Its instance lines are the size table: the layout writer in `layout/` reads every size and net from them. Until the swing buffer of the next release is in, the PMOS switch gates swing from rail to rail.
+The schematic is `design/lvds_tx/lvds_tx.spice`. Its instance lines are the size table: the layout writer in `layout/` reads every size and net from them.
 
 ## Commands
 
