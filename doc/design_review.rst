@@ -16,7 +16,7 @@ Two readings of the plan and the specification, made before any design work, fou
      - high
      - Switching the gates of the PMOS current sources loses about 1 pC from the 4.6 pF output common mode at every transition, so the common mode swings far beyond vos_pp and the sink leaves saturation at ss_hot.
      - The MC gates are static and driven only by the common-mode loop. The data is carried by the PMOS switches MP1 and MP2 below them.
-     - Not built. The eye400 bench (vos_pp, sink_vds_min) and the DR-1 study at ss_hot come with the swing buffer and the pre-driver. Pending row ``bolvod:review:DR-1``.
+     - ``studies/transitions.py`` at tt, ss_hot, ss_cold_high and ff_cold on the schematic, 2 us of PRBS7 at 400 Mb/s (Studies, Data at 400 Mb/s), and the edges bench in ``signoff run``. The eye400 bench with its vos_pp and sink_vds_min rows waits for the PRBS7 source. Pending row ``bolvod:review:DR-1``.
    * - DR-2
      - high
      - A CI run with every bench on the RC netlist takes about 135 minutes on two cores, and ngspice uses two threads a run by default.
@@ -56,7 +56,7 @@ Two readings of the plan and the specification, made before any design work, fou
      - low
      - The whole common-mode loop lies inside the cell, so a bench cannot break it, and injecting at VREF measures the side path through the sink.
      - The cmfb bench injects a common-mode current step into both outputs and reads the phase margin from the damping.
-     - Not built. Pending row ``bolvod:review:DR-9``.
+     - The cmfb bench at every locked corner in ``signoff run``, and ``studies/loop_ac.py``, which breaks the loop on the schematic (Studies, Common-mode loop). ``tests/test_loop_ac.py`` runs both at tt and holds the bench's phase margin within 5 degrees of the broken loop's and its unity-gain frequency within 15%.
    * - DR-10
      - low
      - Bridge devices sized at ss_hot miss their tt operating point by design, which hides a real lookup error in the trust check.
@@ -66,7 +66,7 @@ Two readings of the plan and the specification, made before any design work, fou
      - low
      - With the unity-gain frequency at a third of the output pole and a further pole just above it, the phase margin is about 54 degrees.
      - The unity-gain frequency stays below half the output pole at every corner, and other poles lie at least 1.6 times above it.
-     - Not built, the cmfb bench at every corner. Pending row ``bolvod:review:DR-11``.
+     - ``cmfb.ugf_ratio`` of the cmfb bench, printed at every locked corner in ``signoff run``. On the RC-extracted netlist it lies between 0.52 and 0.72, above 0.5 at every corner. Pending row ``bolvod:review:DR-11``.
    * - DR-12
      - low
      - For the 5 V devices the kit's ``sf`` is a fast NMOS and ``fs`` a slow one, so a crossing list of ss and ff misses the slowest NMOS.
@@ -76,7 +76,7 @@ Two readings of the plan and the specification, made before any design work, fou
      - high
      - With a current source in each leg, the make-before-break overlap lets MC1 and MC2 both deliver their full current, and the parked drain of the idle source adds charge, so the common mode steps up at every transition.
      - The drains of MC1 and MC2 are joined in one node above MP1 and MP2, so the overlap steers one total current.
-     - The schematic and layout carry the joined node (``ptop``). ``studies/overlap.py`` compares joined and split drains with the plain pre-driver (Studies, Joined current-source drains). The study with the make-before-break pre-driver is pending row ``bolvod:review:R2-1``.
+     - The schematic and layout carry the joined node (``ptop``). ``studies/overlap.py`` compares joined and split drains with the make-before-break pre-driver at tt (Studies, Joined current-source drains).
    * - R2-2
      - medium
      - At the resistor extremes the systematic VOD error leaves almost no room for mismatch, and mismatch is sampled only at tt.

@@ -64,16 +64,16 @@ xcp VSS ptop VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=10 nf=48
 * swing buffer, holding the on level of the PMOS switches at a quarter of VREF
 xmbn pbias nd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=6 nf=2
 xmbp pbias pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=2
-xmbt btail pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=2
+xmbt btail pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 nf=1
 xmb1 bd1 rr6 btail VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=4
 xmb2 vb von btail VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=4
 xmb3 bd1 bd1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=1
 xmb4 vb bd1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=1
-xcv VSS vb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=5 nf=4
+xcv VSS vb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=5 nf=8
 
 * output stage of the buffer, a flipped follower that sinks the charge of every switch turn-on
-xmfb bx pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=16
-xmf1 bx vb von VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=8
+xmfb bx pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=20
+xmf1 bx vb von VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=16
 xmf2 von bx VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=8
 xcb VDD von VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=10 nf=24
 

@@ -58,7 +58,7 @@ In the 40 mismatch samples at tt, vod lies between 308.3 and 317.1 mV and vos be
 
 ## Layout
 
-`make layout` runs `layout/lvds_tx_layout.py`, which reads the schematic and the floorplan `layout/floorplan.toml`, generates each device with Magic's device generators, reads the generated geometry back and writes the Magic Tcl that draws and wires the whole block in batch. The GDS is written to `build/gds/lvds_tx.gds` and never committed. The top cell `lvds_tx` holds one sub-cell for each of the bias, reference, sink, common-mode loop, bridge and pre-driver, and the guard rings: a p+ ring on VSS round the bridge NMOS, the sink and the pre-driver NMOS, and an n+ ring on VDD in each of the two nwells. The sense resistors sit in one row, interleaved D P N N P P N N P D with shorted dummies at the ends. Every port and the inner net `rtop` is labelled in the top cell.
+`make layout` runs `layout/lvds_tx_layout.py`, which reads the schematic and the floorplan `layout/floorplan.toml`, generates each device with Magic's device generators, reads the generated geometry back and writes the Magic Tcl that draws and wires the whole block in batch. The GDS is written to `build/gds/lvds_tx.gds` and never committed. The top cell `lvds_tx` holds one sub-cell for each of the bias, reference, sink, common-mode loop, swing buffer, bridge and pre-driver, and the guard rings: a p+ ring on VSS round the bridge NMOS, the sink and the pre-driver NMOS, and an n+ ring on VDD in each of the two nwells. The sense resistors sit in one row, interleaved D P N N P P N N P D with shorted dummies at the ends. Every port and the inner net `rtop` is labelled in the top cell.
 
 ## CI
 
@@ -77,6 +77,6 @@ Every ngspice run uses one thread and the KLU solver, which halved the time of a
 
 ## Open items
 
-`signoff/pending` lists everything that is not met or not built, a row each. The three eye400 rows fail because the eye bench does not exist yet. The rows starting with `bolvod:` are the tool's and the studies' own, and `signoff` does not read them. Note that `signoff` refuses a pending row under which nothing fails, so the stretch rows whose benches are missing (eye_width, vos_pp, eye_height_600, bit_errors_600, rise, fall, phase_margin) appear only in the `bolvod:` rows of the parts they wait for.
+`signoff/pending` lists everything that is not met or not built, a row each. The three eye400 rows fail because the eye bench does not exist yet. The rows starting with `bolvod:` are the tool's and the studies' own, and `signoff` does not read them. Note that `signoff` refuses a pending row under which nothing fails, and a stretch row that misses does not fail. The stretch rows whose benches are missing (eye_width, vos_pp, eye_height_600, bit_errors_600) therefore appear only in the `bolvod:prbs` row, and the stretch misses in the rows of the parts that carry them: phase_margin in `bolvod:review:DR-11` and area in `bolvod:layout:area`.
 
 The common-mode loop settles slowly from a start at VDD, because the amplifier slews the current-source gate with less than 1 uA. At the locked corners it settles within 8.5 us, so the dc bench reads its levels at 10 us. At ss and fs, 3.0 V and -40 C it needs up to 20 us (Studies, Crossings).
