@@ -64,7 +64,7 @@ xcp VSS ptop VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=10 nf=48
 * swing buffer, holding the on level of the PMOS switches at a quarter of VREF
 xmbn pbias nd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=6 nf=2
 xmbp pbias pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=2
-xmbt btail pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 nf=1
+xmbt btail pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1.5 nf=1
 xmb1 bd1 rr6 btail VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=4
 xmb2 vb von btail VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=4
 xmb3 bd1 bd1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=1
