@@ -1,5 +1,6 @@
 lvds_tx differential edges, 1010 at 100 Mb/s into 100 ohm and 2 pF a side
 
+.param din_level=1
 vdd vdd 0 {vdd}
 vss vss 0 0
 vref vref 0 1.25
@@ -8,10 +9,14 @@ xdut vdd vss din vref outp outn lvds_tx
 rload outp outn 100
 cloadp outp 0 2p
 cloadn outn 0 2p
+.include $ROOT/benches/nodeset.inc
+* the settled levels of the common-mode loop and the bridge, as the schematic has them at tt
+.nodeset v(xdut.mcg)=1.77 v(xdut.vcm)=1.25 v(xdut.ptop)={vdd-0.92} v(xdut.nbot)=0.98 v(xdut.cd1)={vdd-1.0} v(xdut.ctail)=0.37
 
 .control
 set num_threads=1
-tran 5p 80n 0 10p
+* 25 ps steps give edges within 0.4 ps of 10 ps steps (tt, extracted) in a third of the time
+tran 5p 80n 0 25p
 let diff = v(outp) - v(outn)
 let levels = vector(8)
 

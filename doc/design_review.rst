@@ -66,7 +66,7 @@ Two readings of the plan and the specification, made before any design work, fou
      - low
      - With the unity-gain frequency at a third of the output pole and a further pole just above it, the phase margin is about 54 degrees.
      - The unity-gain frequency stays below half the output pole at every corner, and other poles lie at least 1.6 times above it.
-     - ``cmfb.ugf_ratio`` of the cmfb bench, printed at every locked corner in ``signoff run``. On the RC-extracted netlist it lies between 0.52 and 0.72, above 0.5 at every corner. Pending row ``bolvod:review:DR-11``.
+     - ``cmfb.ugf_ratio`` of the cmfb bench, printed at every locked corner in ``signoff run``. In the signoff run of commit 06aad79 on the RC-extracted netlist it lies between 0.51 and 0.71, above 0.5 at every corner. Pending row ``bolvod:review:DR-11``.
    * - DR-12
      - low
      - For the 5 V devices the kit's ``sf`` is a fast NMOS and ``fs`` a slow one, so a crossing list of ss and ff misses the slowest NMOS.

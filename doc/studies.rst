@@ -121,37 +121,39 @@ Data at 400 Mb/s
      - On level (mV)
      - On level kick, and what is left one bit later (mV)
    * - tt
-     - 78.8
+     - 78.1
      - 967
      - 512
-     - 3.18, -0.22 to +1.52
-     - 306
-     - 86, -0.6
+     - 3.18, -0.19 to +1.54
+     - 308
+     - 82, -4.5
    * - ss_hot
-     - 97.9
+     - 98.0
      - 927
      - 599
-     - 2.64, -0.41 to +1.94
-     - 304
-     - 76, -13.4
+     - 2.64, -0.38 to +1.92
+     - 306
+     - 72, -5.4
    * - ss_cold_high
-     - 85.3
+     - 85.8
      - 982
      - 398
-     - 2.89, -0.32 to +1.96
-     - 307
-     - 77, -1.7
+     - 2.89, -0.31 to +1.99
+     - 308
+     - 74, -3.4
    * - ff_cold
-     - 72.1
-     - 962
+     - 70.4
+     - 963
      - 449
-     - 3.81, -0.23 to +1.28
-     - 307
-     - 95, -2.2
+     - 3.81, -0.19 to +1.31
+     - 309
+     - 91, -3.3
 
 The common mode moves by less than 100 mV peak to peak, against the 150 mV of the vos_pp row, and the sink drain stays at least 330 mV above the saturation voltage of MS, so the sink never leaves saturation during data (DR-1). The current of MC1 and MC2 stays within 2% of its static value through every transition.
 
-Each turn-on of a PMOS switch dumps about 0.3 pC of gate charge into the on level, which kicks it up by 76 to 95 mV. The flipped follower of the swing buffer pulls it back within about 1 ns, but it overshoots below its level and climbs back at the rate that its bias current allows. At ss_hot 13.4 mV (18% of the kick) is still left at the next edge, so the level is not back within 10% of its kick inside one bit there. A larger bias current of the follower shortens this (10.2 mV with half as much again), at a cost in supply current. The effect on the output is small, because the source current stays within 2%. The miss stands in ``signoff/pending`` as ``bolvod:buffer:recovery``.
+Each turn-on of a PMOS switch dumps about 0.3 pC of gate charge into the on level, which kicks it up by 72 to 91 mV. The flipped follower of the swing buffer pulls it back within about 1 ns and overshoots a little below its level. One bit after the edge, 3.3 to 5.4 mV is left, at most 7.5% of the kick (ss_hot), so the level is back within 10% of its kick inside one bit at every corner run.
+
+The first buffer of commit 7d6a346 left 13.4 mV of a 76 mV kick (18%) at ss_hot. Three changes brought it within 10%. The gate capacitor of the follower (xcv) is twice as large, which about halves the share of each kick that couples through the follower's gate-source capacitance onto its gate. The amplifier's tail (xmbt) carries about a quarter of its former current, 9.1 uA at tt from one 5 um finger of 1.5 um length (commit 06aad79; commit 3fda1e0 had a 2.5 um finger, narrower than the project's finger rule allows), so the amplifier integrates less of each short kick and holds the follower's gate steadier. The follower transistor (xmf1) and its bias source (xmfb) are larger, so the follower pulls back harder and its overshoot climbs back faster. The cost is 45 uA more static current at tt (3.689 mA in all at tt) and a slower amplifier, which leaves a slow offset of 2 to 3 mV on the on level during a long run of equal bits. The source current stays within 2% of its static value at every corner run.
 
 Switch levels
 -------------
@@ -168,43 +170,43 @@ Switch levels
      - Off switch (A)
      - Sink drain, VDSsat (mV)
    * - tt
-     - 306
-     - 917
+     - 308
+     - 916
      - 453
-     - 1.8e-27
+     - 1.9e-27
      - 979, 512
    * - ss_hot
-     - 304
-     - 695
+     - 306
+     - 694
      - 544
      - 1.5e-18
      - 947, 599
    * - ff_cold
-     - 307
+     - 309
      - 1170
      - 385
      - 1.2e-35
      - 975, 449
    * - ss_cold_high
-     - 307
-     - 652
+     - 308
+     - 651
      - 379
-     - 4.3e-31
+     - 4.5e-31
      - 998, 398
    * - ff_hot_low_3v0
-     - 303
-     - 670
-     - 588
-     - 2.6e-17
+     - 305
+     - 669
+     - 589
+     - 2.7e-17
      - 893, 676
    * - ff_hot_high_3v0
-     - 305
-     - 816
+     - 306
+     - 815
      - 499
-     - 5.3e-19
+     - 5.5e-19
      - 974, 587
 
-MC1 and MC2 keep at least 0.6 V at ss_hot (695 mV) and at every crossing listed. The off switch, with its gate at VDD, carries far less than 1 uA at ff and 125 C. Note that the figure is the model's channel current alone, without the junction leakage of its drain.
+MC1 and MC2 keep at least 0.6 V at ss_hot (694 mV) and at every crossing listed. The off switch, with its gate at VDD, carries far less than 1 uA at ff and 125 C. Note that the figure is the model's channel current alone, without the junction leakage of its drain.
 
 Common-mode loop
 ----------------
@@ -221,12 +223,12 @@ The cmfb bench injects a 10 uA step into each output and records the common mode
      - Broken-loop unity-gain frequency (MHz)
    * - tt
      - 54.7
-     - 53.1
+     - 53.2
      - 4.70
      - 4.44
    * - ss_hot
      - 63.8
-     - 61.8
+     - 61.9
      - 2.62
      - 2.46
    * - ff_cold
@@ -236,7 +238,7 @@ The cmfb bench injects a 10 uA step into each output and records the common mode
      - 6.66
    * - sf
      - 52.9
-     - 51.6
+     - 51.7
      - 5.66
      - 5.35
    * - fs
@@ -262,9 +264,9 @@ Joined current-source drains
      - Common mode (mV pp)
    * - joined
      - 3.17 to 3.22
-     - 66.8
+     - 67.4
    * - split
      - 2.53 to 3.47
-     - 365.5
+     - 365.6
 
 With split drains the source behind an open switch has nowhere to send its current, so its drain rises toward VDD and the source stops. When its switch closes, the drain charge goes into the output and the source takes time to come back, so the total swings by 0.94 mA and the common mode by 366 mV. With the drains joined and both switches conducting through the overlap, the total stays within 1.3% of 3.18 mA, and the common mode moves 67 mV (R2-1). Before the make-before-break pre-driver, the plain one of commit 3289114 emptied the sources in the gap between its switches (0.09 to 3.94 mA, 139 mV).

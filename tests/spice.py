@@ -75,8 +75,11 @@ def run_bench(bench, corner, workdir, netlist=NETLIST):
     workdir.mkdir(parents=True, exist_ok=True)
     kit_spinit(workdir)
     (workdir / "deck.sp").write_text("\n".join(deck) + "\n")
+    # the decks include project files as $ROOT/..., the project's root as signoff sets it
+    environment = dict(os.environ, ROOT=str(ROOT))
     result = subprocess.run(
-        ["ngspice", "-b", "deck.sp"], cwd=workdir, capture_output=True, text=True, timeout=600
+        ["ngspice", "-b", "deck.sp"], cwd=workdir, capture_output=True, text=True, timeout=600,
+        env=environment,
     )
     output = result.stdout + result.stderr
     (workdir / "run.log").write_text(output)

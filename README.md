@@ -44,17 +44,29 @@ The sign-off is `signoff run signoff/lvds_tx.toml`. Its last line is the verdict
 
 ## Figures
 
-The dc figures below come from `signoff run signoff/lvds_tx.toml` on the RC-extracted netlist, in the CI run of commit 5ace558 on a clean clone pinned to two cores. VOD and VOS agree within 0.1 mV between the two states and the two starts, so each is given once. All figures are in mV.
+The figures below come from `signoff run signoff/lvds_tx.toml` on the RC-extracted netlist of the design of commit 06aad79, run on eight cores outside CI. Each bench runs in both states, and the two agree within 0.01 mV, 0.3 ps, 0.12 degrees and 1.2% of the unity-gain frequency, so each figure is given once, as the bench printed it for the first state. The dc figures are in mV.
 
 | Corner | vod | vos | delta_vod | delta_vos | start_spread | vref_error |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 312.6 | 1246.3 | 0.00 | 0.02 | 0.00 | 0.68 |
-| ss_hot | 260.4 | 1244.8 | 0.01 | 0.01 | 0.00 | 1.08 |
-| ff_cold | 374.2 | 1247.2 | 0.00 | 0.04 | 0.00 | 0.42 |
-| sf | 312.9 | 1246.4 | -0.01 | 0.03 | 0.00 | 0.64 |
-| fs | 312.3 | 1246.2 | 0.00 | 0.03 | 0.00 | 0.74 |
+| tt | 313.75 | 1246.22 | -0.030 | 0.015 | 0.000 | 0.310 |
+| ss_hot | 261.13 | 1244.60 | -0.040 | 0.010 | 0.000 | 0.740 |
+| ff_cold | 376.09 | 1247.14 | -0.040 | 0.020 | 0.010 | 0.010 |
+| sf | 314.06 | 1246.28 | -0.040 | 0.010 | 0.010 | 0.280 |
+| fs | 313.44 | 1246.12 | -0.030 | 0.015 | 0.000 | 0.340 |
 
-In the 40 mismatch samples at tt, vod lies between 308.3 and 317.1 mV and vos between 1233.3 and 1269.9 mV. The mean plus or minus three sigma of delta_vos reaches 2.32 mV, and that of delta_vod 0.02 mV. The layout's bounding box is 26815 um2.
+In the 40 mismatch samples at tt, vod lies between 309.7 and 316.5 mV and vos between 1223.1 and 1267.1 mV. The mean plus or minus three sigma of delta_vos spans -2.24 to 2.31 mV, and that of delta_vod -0.061 to -0.007 mV.
+
+The cmfb bench reads the common-mode loop from a 10 uA step into each output, and the edges bench the 20 to 80% edges of a 1010 pattern at 100 Mb/s into 100 ohm and 2 pF a side. `phase_margin`, `rise` and `fall` are stretch rows. `ugf_ratio` is the loop's unity-gain frequency over the output pole, to be below 0.5 (DR-11).
+
+| Corner | phase_margin (degrees) | ugf (MHz) | ugf_ratio | rise (ps) | fall (ps) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 56.84 | 3.182 | 0.653 | 255.0 | 267.9 |
+| ss_hot | 62.85 | 1.882 | 0.513 | 290.0 | 288.5 |
+| ff_cold | 54.65 | 4.499 | 0.709 | 238.8 | 259.2 |
+| sf | 57.34 | 3.541 | 0.641 | 259.3 | 290.8 |
+| fs | 56.41 | 2.825 | 0.664 | 250.7 | 248.3 |
+
+The edges meet the 400 ps stretch rows at every corner. The phase margin misses 60 degrees at tt, ff_cold, sf and fs, and ugf_ratio is above 0.5 at every corner; both stand in `signoff/pending` (`bolvod:review:DR-11`). The layout's bounding box is 40132 um2, against the 30000 um2 stretch row (`bolvod:layout:area`).
 
 ## Layout
 
@@ -73,7 +85,7 @@ In the 40 mismatch samples at tt, vod lies between 308.3 and 317.1 mV and vos be
 | `signoff run`: dc at 5 corners and 40 mismatch samples | 428 s |
 | `signoff run`: the three planted faults | 757 s |
 
-Every ngspice run uses one thread and the KLU solver, which halved the time of a transient on the extracted netlist. The dc bench steps at most 50 ns, which gave the same settled levels as 10 ns in half the time.
+Every ngspice run uses one thread and the KLU solver, which halved the time of a transient on the extracted netlist. The dc bench steps at most 200 ns, the edges bench 25 ps and the cmfb bench 2 ns; against steps of 50 ns, 10 ps and 1 ns these moved vod and vos by at most 0.07 mV, the edges by at most 0.5 ps and the phase margin by 0.02 degrees (runs of `signoff sim` outside CI). The dc and edges benches give Newton's method a starting guess of the operating point (`benches/nodeset.inc`), without which ngspice needs some 450 iterations of gmin stepping for each operating point of the extracted netlist. At tt this made one dc run 3.5 times as fast; at the other corners the guess misses and gmin stepping still runs.
 
 ## Open items
 
