@@ -23,9 +23,9 @@ foreach level 1 0
     alterparam start_level=$start
     reset
     * a start from a rail slews the common-mode amplifier output over about 1.5 V, which takes up to 8.5 us
-    * 200 ns steps give vod and vos within 0.07 mV of 50 ns steps at the locked corners (extracted),
-    * with start_spread up to 0.23 mV against 0.01 mV, in about 40% less time
-    tran 200n 10u
+    * 100 ns steps keep the start from VDD within 0.01 mV of 50 ns steps at sf, 3.0 V, -40 C; with
+    * 200 ns steps the trapezoidal rule's ringing left it 1.35 mV off there at 10 us
+    tran 100n 10u
     meas tran vp avg v(outp) from=9.8u to=10u
     meas tran vn avg v(outn) from=9.8u to=10u
     meas tran vr avg v(xdut.rtop) from=9.8u to=10u

@@ -85,7 +85,7 @@ The edges meet the 400 ps stretch rows at every corner. The phase margin misses 
 | `signoff run`: dc at 5 corners and 40 mismatch samples | 428 s |
 | `signoff run`: the three planted faults | 757 s |
 
-Every ngspice run uses one thread and the KLU solver, which halved the time of a transient on the extracted netlist. The dc bench steps at most 200 ns, the edges bench 25 ps and the cmfb bench 2 ns; against steps of 50 ns, 10 ps and 1 ns these moved vod and vos by at most 0.07 mV, the edges by at most 0.5 ps and the phase margin by 0.02 degrees (runs of `signoff sim` outside CI). The dc and edges benches give Newton's method a starting guess of the operating point (`benches/nodeset.inc`), without which ngspice needs some 450 iterations of gmin stepping for each operating point of the extracted netlist. At tt this made one dc run 3.5 times as fast; at the other corners the guess misses and gmin stepping still runs.
+Every ngspice run uses one thread and the KLU solver, which halved the time of a transient on the extracted netlist. The dc bench steps at most 100 ns, the edges bench 25 ps and the cmfb bench 2 ns. Against steps of 50 ns, 10 ps and 1 ns at tt on the extracted netlist, these moved the settled levels by at most 0.01 mV, the edges by at most 0.4 ps and the phase margin by 0.02 degrees (single ngspice runs outside CI). With 200 ns steps the start from VDD was still 1.35 mV off at 10 us at sf, 3.0 V, -40 C. The dc and edges benches give Newton's method a starting guess of the operating point (`benches/nodeset.inc`). Without it ngspice needs some 450 iterations of gmin stepping for each operating point of the extracted netlist. At the other corners the guess misses and gmin stepping still runs.
 
 ## Open items
 
