@@ -10,6 +10,9 @@ rload outp outn 100
 cloadp outp 0 2p
 cloadn outn 0 2p
 .ic v(outp)={start_level*vdd} v(outn)={start_level*vdd}
+* with 200 ns steps the trapezoidal rule left the start from VDD 1.35 mV off at 10 us at sf,
+* 3.0 V, -40 C, and gear 0.07 mV, against 50 ns steps; gear at 200 ns costs 30% less than trap at 100 ns
+.option method=gear
 .include $ROOT/benches/nodeset.inc
 * the nets that the start drives far from their settled levels, as the schematic has them at tt
 .nodeset v(xdut.mcg)={start_level*vdd} v(xdut.vcm)={start_level*vdd} v(xdut.ctail)={start_level*1.94}
@@ -22,10 +25,8 @@ foreach level 1 0
     alterparam din_level=$level
     alterparam start_level=$start
     reset
-    * a start from a rail slews the common-mode amplifier output over about 1.5 V, which takes up to 8.5 us
-    * 100 ns steps keep the start from VDD within 0.01 mV of 50 ns steps at sf, 3.0 V, -40 C; with
-    * 200 ns steps the trapezoidal rule's ringing left it 1.35 mV off there at 10 us
-    tran 100n 10u
+    * a start from a rail slews the common-mode amplifier output over about 1.5 V, which takes up to 8 us
+    tran 200n 10u
     meas tran vp avg v(outp) from=9.8u to=10u
     meas tran vn avg v(outn) from=9.8u to=10u
     meas tran vr avg v(xdut.rtop) from=9.8u to=10u
