@@ -1,12 +1,12 @@
 Studies
 =======
 
-These runs are made outside CI. Each names the command that made it and the design it ran on. The crossings and the mismatch at the extreme crossings ran on the design of commit d373e69, before the swing buffer and the make-before-break pre-driver. The other sections ran on the schematic that adds them.
+These runs are made outside CI. Each names the command that made it and the design it ran on. The data, switch-level and joined-drain studies ran on the schematic of commit 06aad79, and the common-mode loop study on that of commit 666aeca, whose schematic is the same. The crossings and the mismatch at the extreme crossings ran on the extracted netlist of the same design, with the benches of commits 666aeca and 1e8b579.
 
 Crossings
 ---------
 
-The locked corners leave out the crossings of process, supply, temperature and resistor section that the operating range allows. ``studies/crossings.toml`` adds them to the locked corners, together with sf at 3.0 V hot and cold for the reference (DR-3). The dc bench ran on the RC-extracted netlist with ``signoff sim studies/crossings.toml dc --samples 0``.
+The locked corners leave out the crossings of process, supply, temperature and resistor section that the operating range allows. ``studies/crossings.toml`` adds them to the locked corners, together with sf at 3.0 V hot and cold for the reference (DR-3). The benches ran on the RC-extracted netlist with ``signoff sim studies/crossings.toml BENCH --samples 0``, the edges and cmfb benches on commit 666aeca and the dc bench on commit 1e8b579, which changes only its integration method. The ranges span both states and, for the dc bench, both starts.
 
 .. list-table::
    :header-rows: 1
@@ -19,68 +19,129 @@ The locked corners leave out the crossings of process, supply, temperature and r
      - vref_error (mV)
    * - ss_cold_high
      - ss, 3.0 V, -40 C, high
-     - 273.4 to 284.1
-     - 599.2 to 1247.1
-     - 647.9
-     - 0.61
+     - 253.0 to 285.4
+     - 508.1 to 1246.9
+     - 738.9
+     - 0.26
    * - ff_hot_low_3v0
      - ff, 3.0 V, 125 C, low
-     - 341.2
-     - 1244.0
+     - 342.1
+     - 1243.7
      - 0
-     - 1.11
+     - 0.70
    * - ff_hot_high_3v0
      - ff, 3.0 V, 125 C, high
-     - 259.0
-     - 1244.9
+     - 259.6
+     - 1244.7
      - 0
-     - 1.04
+     - 0.70
    * - ss_cold_low_3v6
      - ss, 3.6 V, -40 C, low
-     - 376.7
-     - 1247.1
+     - 378.5
+     - 1247.0 to 1247.1
      - 0
-     - 0.45
+     - 0.03
    * - fs_cold_high_3v0
      - fs, 3.0 V, -40 C, high
-     - 259.5 to 282.9
-     - 536.9 to 1247.1
-     - 710.2
-     - 0.64
+     - 234.9 to 284.2
+     - 456.2 to 1247.0
+     - 790.8
+     - 0.27
    * - fs_hot_high_3v0
      - fs, 3.0 V, 125 C, high
-     - 259.3
-     - 1244.6
-     - 0.01
-     - 1.13
+     - 260.0
+     - 1244.5
+     - 0
+     - 0.77
    * - sf_cold_low_3v6
      - sf, 3.6 V, -40 C, low
-     - 375.8
-     - 1247.2
-     - 0.01
-     - 0.39
+     - 377.6
+     - 1247.1 to 1247.2
+     - 0
+     - 0.00
    * - sf_hot_low_3v6
      - sf, 3.6 V, 125 C, low
-     - 343.7
-     - 1245.0
+     - 344.6
+     - 1244.9
      - 0
-     - 0.85
+     - 0.47
    * - sf_cold_3v0
      - sf, 3.0 V, -40 C, nominal
-     - 321.7
-     - 1247.0
-     - 0
-     - 0.55
+     - 323.2
+     - 1246.7 to 1246.8
+     - 0.07
+     - 0.19
    * - sf_hot_3v0
      - sf, 3.0 V, 125 C, nominal
-     - 294.6
-     - 1244.6
+     - 295.4
+     - 1244.2 to 1244.3
      - 0
-     - 1.05
+     - 0.69
 
-VOD stays inside 250 to 400 mV at every crossing once settled, with the least margin at ff_hot_high_3v0 (259.0 mV) and the most VOD at ss_cold_low_3v6 (376.7 mV). The voltage across R_REF stays within 1.2 mV of VREF, so the PMOS pass device holds the reference at the slow-NMOS and slow-PMOS crossings (DR-3).
+VOD stays inside 250 to 400 mV at every crossing once settled, with the least margin at ff_hot_high_3v0 (259.6 mV) and the most VOD at ss_cold_low_3v6 (378.5 mV). The voltage across R_REF stays within 0.8 mV of VREF, so the PMOS pass device holds the reference at the slow-NMOS and slow-PMOS crossings (DR-3).
 
-The two slow and cold crossings at 3.0 V fail the dc bench. Started from VDD, the outputs are still low when the bench reads them at 10 us. A 60 us run of the same extracted netlist at ss_cold_high reached the levels of the 0 V start by 20 us in both states (OUTP 1.3893 V high and 1.1052 V low), so the loop does settle, but too slowly. The common-mode amplifier's tail current is below 1 uA at -40 C, and it has to slew the MC gate over about 1.5 V across xcc. This miss stands in ``signoff/pending`` as ``bolvod:crossings:slow_cold_start``.
+The two slow and cold crossings at 3.0 V fail the dc bench. Started from VDD, the outputs are still low when the bench reads them at 10 us (vos 508 and 456 mV). A 40 us run of each from VDD with DIN high brought the common mode within 1 mV of its final level after 11.9 us (ss_cold_high) and 12.1 us (fs_cold_high_3v0), so the loop does settle, but too slowly. The common-mode amplifier's tail current is below 1 uA at -40 C, and it has to slew the MC gate over about 1.5 V across xcc. This miss stands in ``signoff/pending`` as ``bolvod:crossings:slow_cold_start``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rise (ps)
+     - fall (ps)
+     - phase_margin (degrees)
+     - ugf_ratio
+   * - ss_cold_high
+     - 228.4
+     - 231.7
+     - 51.2
+     - 0.80
+   * - ff_hot_low_3v0
+     - 282.5
+     - 291.2
+     - 68.1
+     - 0.40
+   * - ff_hot_high_3v0
+     - 279.0
+     - 288.5
+     - 62.8
+     - 0.51
+   * - ss_cold_low_3v6
+     - 243.2
+     - 257.8
+     - 53.6
+     - 0.74
+   * - fs_cold_high_3v0
+     - 220.1
+     - 214.4
+     - 50.5
+     - 0.82
+   * - fs_hot_high_3v0
+     - 281.5
+     - 264.1
+     - 63.1
+     - 0.51
+   * - sf_cold_low_3v6
+     - 245.2
+     - 278.1
+     - 54.7
+     - 0.71
+   * - sf_hot_low_3v6
+     - 296.0
+     - 334.8
+     - 65.6
+     - 0.45
+   * - sf_cold_3v0
+     - 233.9
+     - 257.8
+     - 55.1
+     - 0.70
+   * - sf_hot_3v0
+     - 288.4
+     - 317.6
+     - 66.2
+     - 0.44
+
+The table gives the slower edge and the lower phase margin of the two states. The edges stay below the 400 ps stretch rows at every crossing, the slowest being the fall at sf_hot_low_3v6 (334.8 ps). The common-mode loop is below 60 degrees at the five cold crossings, down to 50.5 degrees at fs_cold_high_3v0, and its unity-gain frequency is above half the output pole at seven of the ten. These misses belong to the loop's redesign with its bias taken from the reference (``bolvod:review:DR-11``).
 
 Mismatch at the extreme crossings
 ---------------------------------
@@ -93,17 +154,17 @@ Mismatch is sampled only at tt in CI, where VOD has the most room. At the two cr
    * - Crossing
      - vod (mV)
      - vos (mV)
-     - delta_vos, mean +/- 3 sigma (mV)
+     - delta_vos, mean -/+ 3 sigma (mV)
    * - ss_cold_low_3v6
-     - 371.3 to 382.4
-     - 1233.9 to 1269.8
-     - 2.87
+     - 373.6 to 381.9
+     - 1224.3 to 1267.4
+     - -2.75 to 2.85
    * - ff_hot_high_3v0
-     - 255.6 to 262.5
-     - 1231.8 to 1268.8
-     - 1.87
+     - 256.5 to 261.8
+     - 1221.3 to 1265.9
+     - -1.82 to 1.86
 
-Every sample keeps VOD inside 250 to 400 mV, with 17.6 mV left at the high end and 5.6 mV at the low end. The trim of R_REF is therefore not adopted.
+Every sample keeps VOD inside 250 to 400 mV, with 18.1 mV left at the high end and 6.5 mV at the low end. The trim of R_REF is therefore not adopted.
 
 Data at 400 Mb/s
 ----------------
@@ -211,7 +272,7 @@ MC1 and MC2 keep at least 0.6 V at ss_hot (694 mV) and at every crossing listed.
 Common-mode loop
 ----------------
 
-The cmfb bench injects a 10 uA step into each output and records the common mode and the injected current. Its post script divides their Fourier transforms to get the closed-loop common-mode impedance, takes the loop's integrator gain from it between 30 and 100 kHz, and rebuilds the loop gain, from which it reads the unity-gain frequency and the phase margin (DR-9). ``python3 studies/loop_ac.py --corner CORNER`` breaks the loop at the gate of xma1 on the schematic and runs an AC analysis. The two were run on the schematic, the bench with ``signoff sim signoff/lvds_tx.toml cmfb --schematic --corner CORNER``. Both states gave the same figures.
+The cmfb bench injects a 10 uA step into each output and records the common mode and the injected current. Its post script divides their Fourier transforms to get the closed-loop common-mode impedance, takes the loop's integrator gain from it between 30 and 100 kHz, and rebuilds the loop gain, from which it reads the unity-gain frequency and the phase margin (DR-9). ``python3 studies/loop_ac.py --corner CORNER`` breaks the loop at the gate of xma1 on the schematic and runs an AC analysis. The two were run on the schematic, the bench with ``signoff sim signoff/lvds_tx.toml cmfb --schematic``, both on commit 666aeca. Both states gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -222,12 +283,12 @@ The cmfb bench injects a 10 uA step into each output and records the common mode
      - Bench unity-gain frequency (MHz)
      - Broken-loop unity-gain frequency (MHz)
    * - tt
-     - 54.7
+     - 54.8
      - 53.2
-     - 4.70
+     - 4.71
      - 4.44
    * - ss_hot
-     - 63.8
+     - 63.9
      - 61.9
      - 2.62
      - 2.46
@@ -237,9 +298,9 @@ The cmfb bench injects a 10 uA step into each output and records the common mode
      - 7.05
      - 6.66
    * - sf
-     - 52.9
+     - 53.0
      - 51.7
-     - 5.66
+     - 5.67
      - 5.35
    * - fs
      - 56.2
@@ -247,7 +308,7 @@ The cmfb bench injects a 10 uA step into each output and records the common mode
      - 3.84
      - 3.63
 
-The bench reads 1.3 to 2.0 degrees and 4 to 7% above the broken loop at every corner, because the amplifier's mirror pole, near 80 MHz, hardly shows in the response. A first bench that read the damping from the ratio of two extrema of the response read 5 to 6 degrees high, because the drain capacitance of the sink and the current sources puts a pole-zero pair below 1 MHz into the output impedance, whose phase lag near crossover hardly shows in the ringing.
+The bench reads 1.3 to 2.0 degrees and about 6% above the broken loop at every corner, because the amplifier's mirror pole, near 80 MHz, hardly shows in the response. A first bench that read the damping from the ratio of two extrema of the response read 5 to 6 degrees high, because the drain capacitance of the sink and the current sources puts a pole-zero pair below 1 MHz into the output impedance, whose phase lag near crossover hardly shows in the ringing.
 
 The loop meets 60 degrees only at ss_hot. Against the design of commit 3289114 (59.5 degrees at tt), the lower on level of the PMOS switches costs about 3 degrees and the reservoir on ptop about 3.5 degrees more (56.6 degrees at tt without it). The stretch row phase_margin therefore misses at four corners, and the unity-gain frequency is above half the output pole wherever the margin is below 63.4 degrees (DR-11). The loop is redesigned with its bias taken from the reference, and these misses stand in ``signoff/pending``.
 
@@ -267,6 +328,6 @@ Joined current-source drains
      - 67.4
    * - split
      - 2.53 to 3.47
-     - 365.6
+     - 365.7
 
 With split drains the source behind an open switch has nowhere to send its current, so its drain rises toward VDD and the source stops. When its switch closes, the drain charge goes into the output and the source takes time to come back, so the total swings by 0.94 mA and the common mode by 366 mV. With the drains joined and both switches conducting through the overlap, the total stays within 1.3% of 3.18 mA, and the common mode moves 67 mV (R2-1). Before the make-before-break pre-driver, the plain one of commit 3289114 emptied the sources in the gap between its switches (0.09 to 3.94 mA, 139 mV).

@@ -85,10 +85,10 @@ The edges meet the 400 ps stretch rows at every corner. The phase margin misses 
 | `signoff run`: dc at 5 corners and 40 mismatch samples | 428 s |
 | `signoff run`: the three planted faults | 757 s |
 
-Every ngspice run uses one thread and the KLU solver, which halved the time of a transient on the extracted netlist. The dc bench steps at most 100 ns, the edges bench 25 ps and the cmfb bench 2 ns. Against steps of 50 ns, 10 ps and 1 ns at tt on the extracted netlist, these moved the settled levels by at most 0.01 mV, the edges by at most 0.4 ps and the phase margin by 0.02 degrees (single ngspice runs outside CI). With 200 ns steps the start from VDD was still 1.35 mV off at 10 us at sf, 3.0 V, -40 C. The dc and edges benches give Newton's method a starting guess of the operating point (`benches/nodeset.inc`). Without it ngspice needs some 450 iterations of gmin stepping for each operating point of the extracted netlist. At the other corners the guess misses and gmin stepping still runs.
+Every ngspice run uses one thread and the KLU solver, which halved the time of a transient on the extracted netlist. The dc bench integrates with gear at steps of at most 200 ns, the edges bench steps at most 25 ps and the cmfb bench 2 ns. Against the trapezoidal rule at 50 ns, 10 ps and 1 ns on the extracted netlist, these moved the settled levels by at most 0.05 mV at the locked corners, the edges at tt by at most 0.4 ps and the phase margin at tt by 0.02 degrees (single runs outside CI). The trapezoidal rule at 200 ns left the start from VDD 1.35 mV off at 10 us at sf, 3.0 V, -40 C, and gear 0.07 mV. The dc and edges benches give Newton's method a starting guess of the operating point (`benches/nodeset.inc`). Without it ngspice needs some 450 iterations of gmin stepping for each operating point of the extracted netlist. At tt one dc run then takes 24 s on one core, against 71 s before these changes. At the other corners the guess misses and gmin stepping still runs.
 
 ## Open items
 
 `signoff/pending` lists everything that is not met or not built, a row each. The three eye400 rows fail because the eye bench does not exist yet. The rows starting with `bolvod:` are the tool's and the studies' own, and `signoff` does not read them. Note that `signoff` refuses a pending row under which nothing fails, and a stretch row that misses does not fail. The stretch rows whose benches are missing (eye_width, vos_pp, eye_height_600, bit_errors_600) therefore appear only in the `bolvod:prbs` row, and the stretch misses in the rows of the parts that carry them: phase_margin in `bolvod:review:DR-11` and area in `bolvod:layout:area`.
 
-The common-mode loop settles slowly from a start at VDD, because the amplifier slews the current-source gate with less than 1 uA. At the locked corners it settles within 8.5 us, so the dc bench reads its levels at 10 us. At ss and fs, 3.0 V and -40 C it needs up to 20 us (Studies, Crossings).
+The common-mode loop settles slowly from a start at VDD, because the amplifier slews the current-source gate with less than 1 uA. Started from VDD with DIN high, its common mode comes within 1 mV of its final level after 6.4 to 7.9 us at the locked corners (one 20 us run of the extracted netlist of commit 3ef69d8 at each), so the dc bench reads its levels at 10 us. At ss and fs, 3.0 V and -40 C it needs about 12 us (Studies, Crossings).
