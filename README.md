@@ -44,27 +44,27 @@ The sign-off is `signoff run signoff/lvds_tx.toml`. Its last line is the verdict
 
 ## Figures
 
-The figures below come from `signoff run signoff/lvds_tx.toml` on the RC-extracted netlist of the design of commit 06aad79, run on eight cores outside CI. Each bench runs in both states, and the two agree within 0.01 mV, 0.3 ps, 0.12 degrees and 1.2% of the unity-gain frequency, so each figure is given once, as the bench printed it for the first state. The dc figures are in mV.
+The figures below come from `signoff run signoff/lvds_tx.toml` on the RC-extracted netlist of commit 3f5eb47, the CI run on two cores timed below. Each bench runs in both states, and the two agree within 0.05 mV, 0.3 ps, 0.12 degrees and 1.2% of the unity-gain frequency, so each figure is given once, as the bench printed it first. The dc figures are in mV.
 
 | Corner | vod | vos | delta_vod | delta_vos | start_spread | vref_error |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 313.75 | 1246.22 | -0.030 | 0.015 | 0.000 | 0.310 |
-| ss_hot | 261.13 | 1244.60 | -0.040 | 0.010 | 0.000 | 0.740 |
-| ff_cold | 376.09 | 1247.14 | -0.040 | 0.020 | 0.010 | 0.010 |
-| sf | 314.06 | 1246.28 | -0.040 | 0.010 | 0.010 | 0.280 |
-| fs | 313.44 | 1246.12 | -0.030 | 0.015 | 0.000 | 0.340 |
+| tt | 313.72 | 1246.230 | -0.030 | 0.015 | 0.000 | 0.310 |
+| ss_hot | 261.09 | 1244.605 | -0.040 | 0.010 | 0.010 | 0.740 |
+| ff_cold | 376.05 | 1247.155 | -0.050 | 0.025 | 0.000 | 0.010 |
+| sf | 314.02 | 1246.290 | -0.030 | 0.015 | 0.000 | 0.280 |
+| fs | 313.41 | 1246.135 | -0.030 | 0.015 | 0.010 | 0.340 |
 
-In the 40 mismatch samples at tt, vod lies between 309.7 and 316.5 mV and vos between 1223.1 and 1267.1 mV. The mean plus or minus three sigma of delta_vos spans -2.24 to 2.31 mV, and that of delta_vod -0.061 to -0.007 mV.
+In the 40 mismatch samples at tt, vod lies between 309.71 and 316.45 mV and vos between 1223.1 and 1267.1 mV. The mean minus and plus three sigma of delta_vos are -2.24 and 2.31 mV, and those of delta_vod -0.060 and -0.008 mV.
 
 The cmfb bench reads the common-mode loop from a 10 uA step into each output, and the edges bench the 20 to 80% edges of a 1010 pattern at 100 Mb/s into 100 ohm and 2 pF a side. `phase_margin`, `rise` and `fall` are stretch rows. `ugf_ratio` is the loop's unity-gain frequency over the output pole, to be below 0.5 (DR-11).
 
 | Corner | phase_margin (degrees) | ugf (MHz) | ugf_ratio | rise (ps) | fall (ps) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 56.84 | 3.182 | 0.653 | 255.0 | 267.9 |
-| ss_hot | 62.85 | 1.882 | 0.513 | 290.0 | 288.5 |
-| ff_cold | 54.65 | 4.499 | 0.709 | 238.8 | 259.2 |
-| sf | 57.34 | 3.541 | 0.641 | 259.3 | 290.8 |
-| fs | 56.41 | 2.825 | 0.664 | 250.7 | 248.3 |
+| tt | 56.83 | 3.183 | 0.654 | 254.9 | 268.2 |
+| ss_hot | 62.85 | 1.883 | 0.513 | 290.4 | 289.3 |
+| ff_cold | 54.63 | 4.499 | 0.710 | 238.6 | 259.6 |
+| sf | 57.33 | 3.541 | 0.641 | 259.5 | 291.2 |
+| fs | 56.41 | 2.825 | 0.664 | 251.2 | 248.8 |
 
 The edges meet the 400 ps stretch rows at every corner. The phase margin misses 60 degrees at tt, ff_cold, sf and fs, and ugf_ratio is above 0.5 at every corner; both stand in `signoff/pending` (`bolvod:review:DR-11`). The layout's bounding box is 40132 um2, against the 30000 um2 stretch row (`bolvod:layout:area`).
 
@@ -74,16 +74,19 @@ The edges meet the 400 ps stretch rows at every corner. The phase margin misses 
 
 ## CI
 
-`.ci/run` was timed once on a clean clone of commit 5ace558, pinned to two cores with `taskset -c 0,1` and with an empty HOME. The whole run took 1214 s.
+`.ci/run` was timed on a clean clone of commit 3f5eb47, pinned to two cores with `taskset -c 0,1` and with an empty HOME, while, for its first 20 minutes, the machine's other six cores ran studies of the same design. The whole run took 2581 s. `signoff run` runs the benches in parallel, so the bench rows overlap.
 
 | Step | Time |
 | --- | --- |
-| Install (the packages were already on the machine) | 11 s |
-| Layout | 8 s |
-| Tests | 9 s |
-| `signoff run`: lock, DRC, LVS and extraction | 45 s |
-| `signoff run`: dc at 5 corners and 40 mismatch samples | 428 s |
-| `signoff run`: the three planted faults | 757 s |
+| Install (the packages were already on the machine) | 15 s |
+| Layout | 13 s |
+| Tests | 44 s |
+| `signoff run`: lock, DRC, LVS and extraction | 122 s |
+| `signoff run`: dc at 5 corners and 40 mismatch samples | about 730 s |
+| `signoff run`: edges at 5 corners | about 425 s |
+| `signoff run`: cmfb at 5 corners | about 350 s |
+| `signoff run`: all benches together | 1406 s |
+| `signoff run`: the three planted faults | 1101 s |
 
 Every ngspice run uses one thread and the KLU solver, which halved the time of a transient on the extracted netlist. The dc bench integrates with gear at steps of at most 200 ns, the edges bench steps at most 25 ps and the cmfb bench 2 ns. Against the trapezoidal rule at 50 ns, 10 ps and 1 ns on the extracted netlist, these moved the settled levels by at most 0.05 mV at the locked corners, the edges at tt by at most 0.4 ps and the phase margin at tt by 0.02 degrees (single runs outside CI). The trapezoidal rule at 200 ns left the start from VDD 1.35 mV off at 10 us at sf, 3.0 V, -40 C, and gear 0.07 mV. The dc and edges benches give Newton's method a starting guess of the operating point (`benches/nodeset.inc`). Without it ngspice needs some 450 iterations of gmin stepping for each operating point of the extracted netlist. At tt one dc run then takes 24 s on one core, against 71 s before these changes. At the other corners the guess misses and gmin stepping still runs.
 
