@@ -3,9 +3,9 @@ VENV := .venv
 VPY := $(VENV)/bin/python
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv layout signoff test clean
+.PHONY: all venv tables plot layout signoff test clean
 
-all: layout signoff
+all: tables layout signoff
 
 $(VPY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -13,6 +13,15 @@ $(VPY): requirements.txt
 	touch $(VPY)
 
 venv: $(VPY)
+
+tables: build/tables/index.json
+
+build/tables/index.json: $(VPY) signoff/lvds_tx.limits.toml bolvod/tables.py bolvod/kit.py bolvod/corners.py \
+    bolvod/rawfile.py bolvod/templates/sweep.spice.j2
+	$(VPY) -m bolvod tables --out build/tables
+
+plot: tables
+	$(VPY) -m bolvod plot --out build/plots
 
 layout: build/gds/lvds_tx.gds
 
@@ -27,7 +36,7 @@ build/gds/lvds_tx.gds: design/lvds_tx/lvds_tx.spice layout/floorplan.toml $(wild
 signoff: layout
 	signoff run signoff/lvds_tx.toml
 
-test: $(VPY)
+test: $(VPY) tables
 	$(VPY) -m pytest -q tests
 
 clean:

@@ -71,7 +71,7 @@ Two readings of the plan and the specification, made before any design work, fou
      - low
      - For the 5 V devices the kit's ``sf`` is a fast NMOS and ``fs`` a slow one, so a crossing list of ss and ff misses the slowest NMOS.
      - The crossings name fs and sf at both temperature extremes.
-     - The crossings study names fs and sf at 3.0 V and 3.6 V, -40 C and 125 C (Studies, Crossings).
+     - The crossings study names fs and sf at 3.0 V and 3.6 V, -40 C and 125 C (Studies, Crossings). ``tests/test_lookup.py`` holds the sense of both sections in the gm/ID tables: at L = 2 um and VGS 2 V the NMOS carries more current in sf than in fs, and the PMOS less (gm/ID tables and lookup, Checks).
    * - R2-1
      - high
      - With a current source in each leg, the make-before-break overlap lets MC1 and MC2 both deliver their full current, and the parked drain of the idle source adds charge, so the common mode steps up at every transition.

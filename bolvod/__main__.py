@@ -1,0 +1,5 @@
+import sys
+
+from bolvod.cli import main
+
+sys.exit(main())

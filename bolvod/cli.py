@@ -1,0 +1,145 @@
+import argparse
+import concurrent.futures
+import json
+import os
+import pathlib
+import sys
+import time
+
+from bolvod import corners, kit, lookup, tables
+
+
+def _jobs(value):
+    return value or len(os.sched_getaffinity(0))
+
+
+def command_tables(arguments):
+    points = corners.read(arguments.limits)
+    devices = arguments.device or list(kit.DEVICES)
+    names = arguments.corner or [corner.name for corner in points]
+    for name in names:
+        corners.find(name, arguments.limits)
+    for name in devices:
+        kit.device(name)
+    out = pathlib.Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    index = out / "index.json"
+    index.unlink(missing_ok=True)
+    work = [(device, corner) for device in devices for corner in names]
+    begin = time.monotonic()
+    failed = []
+    written = []
+    with concurrent.futures.ThreadPoolExecutor(_jobs(arguments.jobs)) as pool:
+        futures = {
+            pool.submit(tables.build, device, corner, out, tables.GRID, arguments.limits): (device, corner)
+            for device, corner in work
+        }
+        for future in concurrent.futures.as_completed(futures):
+            device, corner = futures[future]
+            try:
+                path, header = future.result()
+            except (tables.TableError, kit.KitError, corners.CornerError) as error:
+                failed.append(f"{device}-{corner}: {error}")
+                print(f"failed {device}-{corner}: {error}", file=sys.stderr)
+                continue
+            written.append(path)
+            size = path.stat().st_size / 1e6
+            print(f"{path}  {size:.1f} MB  ngspice {header['seconds']:.1f} s", flush=True)
+    total = time.monotonic() - begin
+    if failed:
+        print(f"{len(failed)} of {len(work)} tables failed", file=sys.stderr)
+        return 1
+    size = sum(path.stat().st_size for path in written) / 1e6
+    grid = tables.GRID.axes()
+    count = 1
+    for values in grid.values():
+        count *= len(values)
+    print(f"{len(written)} tables, {count} points each, {size:.1f} MB, in {total:.0f} s")
+    index.write_text(json.dumps(sorted(path.name for path in written), indent=1) + "\n")
+    return 0
+
+
+def command_lookup(arguments):
+    table = lookup.load(arguments.device, arguments.corner, arguments.tables, arguments.limits)
+    if arguments.gm_id is not None:
+        vgs = table.vgs(arguments.l, arguments.vds, arguments.vsb, gm_id=arguments.gm_id)
+        print(f"VGS = {vgs:.6g}")
+    else:
+        vgs = arguments.vgs
+    for name in arguments.figure:
+        print(f"{name.upper()} = {table.look_up(name, arguments.l, arguments.vds, arguments.vsb, vgs=vgs):.6g}")
+    return 0
+
+
+def command_plot(arguments):
+    from bolvod import plot
+
+    devices = arguments.device or list(kit.DEVICES)
+    names = arguments.corner or [corner.name for corner in corners.read(arguments.limits)]
+    library = lookup.Library(arguments.tables, arguments.limits)
+    out = pathlib.Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for device in devices:
+        for corner in names:
+            path = plot.chart(library.table(device, corner), out, arguments.vds, arguments.vsb)
+            print(path)
+    return 0
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="bolvod", description="gm/ID and mismatch sizing on SKY130")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    build = commands.add_parser(
+        "tables", help="sweep every device at every locked corner into gm/ID tables",
+        description="Reads the corners of the limits file and writes OUT/DEVICE-CORNER.npz "
+        "and OUT/index.json. The ngspice deck and log of each table stay in OUT/run/.",
+    )
+    build.add_argument("--limits", default=str(corners.LIMITS), help="limits file with the corners")
+    build.add_argument("--out", default=str(lookup.TABLES), help="folder of the tables")
+    build.add_argument("--device", action="append", choices=list(kit.DEVICES), help="one device only")
+    build.add_argument("--corner", action="append", help="one corner only")
+    build.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: one a core)")
+    build.set_defaults(run=command_tables)
+
+    ask = commands.add_parser(
+        "lookup", help="print figures of one device at one bias point",
+        description="Reads TABLES/DEVICE-CORNER.npz and prints each figure at the bias point.",
+    )
+    ask.add_argument("device", choices=list(kit.DEVICES))
+    ask.add_argument("corner")
+    ask.add_argument("figure", nargs="+", help=", ".join(lookup.FIGURES))
+    ask.add_argument("--l", type=float, required=True, help="length in um")
+    ask.add_argument("--vds", type=float, required=True, help="drain-source voltage, a magnitude")
+    ask.add_argument("--vsb", type=float, default=0.0, help="source-bulk voltage, a magnitude")
+    bias = ask.add_mutually_exclusive_group(required=True)
+    bias.add_argument("--vgs", type=float, help="gate-source voltage, a magnitude")
+    bias.add_argument("--gm-id", type=float, help="gm/ID in 1/V, solved for VGS")
+    ask.add_argument("--tables", default=str(lookup.TABLES))
+    ask.add_argument("--limits", default=str(corners.LIMITS))
+    ask.set_defaults(run=command_lookup)
+
+    draw = commands.add_parser(
+        "plot", help="draw gm/ID charts of the tables",
+        description="Reads the tables and writes OUT/DEVICE-CORNER.png with gm/ID against "
+        "ID/W, gm/gds and fT for several lengths.",
+    )
+    draw.add_argument("--tables", default=str(lookup.TABLES))
+    draw.add_argument("--limits", default=str(corners.LIMITS))
+    draw.add_argument("--out", default="build/plots")
+    draw.add_argument("--device", action="append", choices=list(kit.DEVICES))
+    draw.add_argument("--corner", action="append")
+    draw.add_argument("--vds", type=float, default=1.2)
+    draw.add_argument("--vsb", type=float, default=0.0)
+    draw.set_defaults(run=command_plot)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        return arguments.run(arguments)
+    except (tables.TableError, kit.KitError, corners.CornerError, lookup.OutOfGrid, KeyError, ValueError) as error:
+        message = error.args[0] if isinstance(error, KeyError) and error.args else error
+        print(f"bolvod {arguments.command}: {message}", file=sys.stderr)
+        return 1

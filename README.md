@@ -1,6 +1,6 @@
 # bolvod
 
-Bolvod is a gm/ID and mismatch sizing tool for analog blocks on SKY130. It is proved on `lvds_tx`, a switchable-current-source LVDS transmitter on the 3.3 V devices `nfet_g5v0d10v5`, `pfet_g5v0d10v5` and `res_high_po`, used as the serial output port of a microcontroller. The transmitter is drawn, laid out and signed off here. The sizing tool itself is still to come, so the first transmitter is sized from the budgets of the architecture and the kit's device figures.
+Bolvod is a gm/ID and mismatch sizing tool for analog blocks on SKY130. It is proved on `lvds_tx`, a switchable-current-source LVDS transmitter on the 3.3 V devices `nfet_g5v0d10v5`, `pfet_g5v0d10v5` and `res_high_po`, used as the serial output port of a microcontroller. The transmitter is drawn, laid out and signed off here. Of the tool, the gm/ID tables of both devices at the five locked corners and their lookup exist (doc/tables.rst). The sizing step that reads them is still to come, so the first transmitter is sized from the budgets of the architecture and the kit's device figures.
 
 ## The transmitter
 
@@ -25,10 +25,13 @@ The schematic is `design/lvds_tx/lvds_tx.spice`. Its instance lines are the size
 
 | Command | What it does |
 | --- | --- |
-| `make` | builds the layout (`make layout`) and runs the sign-off (`make signoff`) |
-| `make test` | runs the tests |
+| `make` | builds the gm/ID tables (`make tables`) and the layout (`make layout`), and runs the sign-off (`make signoff`) |
+| `make test` | builds the tables if they are missing or older than their sources, and runs the tests |
+| `make tables` | sweeps both devices at every locked corner into `build/tables/DEVICE-CORNER.npz` |
+| `make plot` | draws gm/ID against ID/W, gm/gds and fT of each table into `build/plots/` |
+| `python -m bolvod lookup DEVICE CORNER FIGURE... --l L --vds V (--vgs V \| --gm-id G)` | prints figures of one device at one bias point, from `.venv` |
 
-`make test` installs pytest into `.venv` on first use. `make` needs only the tools listed below. CI runs `.ci/run`, which installs the packages, builds the layout, runs `make test` and `signoff run signoff/lvds_tx.toml`, and prints `signoff/pending`.
+The first `make` or `make test` creates `.venv` and installs the Python packages of `requirements.txt` into it. CI runs `.ci/run`, which installs the packages, builds the tables and the layout, runs `make test` and `signoff run signoff/lvds_tx.toml`, and prints `signoff/pending`.
 
 ## Tools
 
@@ -38,7 +41,7 @@ The schematic is `design/lvds_tx/lvds_tx.spice`. Its instance lines are the size
 | ngspice 45 | benches and tests |
 | Magic | layout, with the kit's device generators |
 | Netgen, KLayout | LVS and DRC, run by `signoff` |
-| Python 3.11 | layout writer, bench post scripts, tests (pytest) |
+| Python 3.11 | the `bolvod` package (numpy, scipy, jinja2, matplotlib), layout writer, bench post scripts, tests (pytest) |
 
 The sign-off is `signoff run signoff/lvds_tx.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, a row each with its reason.
 
