@@ -63,7 +63,8 @@ def command_lookup(arguments):
     table = lookup.load(arguments.device, arguments.corner, arguments.tables, arguments.limits)
     if arguments.gm_id is not None:
         vgs = table.vgs(arguments.l, arguments.vds, arguments.vsb, gm_id=arguments.gm_id)
-        print(f"VGS = {vgs:.6g}")
+        if "VGS" not in (name.upper() for name in arguments.figure):
+            print(f"VGS = {vgs:.6g}")
     else:
         vgs = arguments.vgs
     for name in arguments.figure:

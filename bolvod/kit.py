@@ -1,4 +1,5 @@
 import dataclasses
+import functools
 import os
 import pathlib
 import re
@@ -105,7 +106,11 @@ def length_bins(part):
     The kit's models are binned in L, and their parameters kink at each edge, so a
     table is interpolated within one bin only.
     """
-    models = library().parent / "continuous" / "models_fet.spice"
+    return _length_bins(part, library().parent / "continuous" / "models_fet.spice")
+
+
+@functools.lru_cache(maxsize=8)
+def _length_bins(part, models):
     try:
         text = models.read_text()
     except OSError as error:

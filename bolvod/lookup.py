@@ -29,6 +29,7 @@ FIGURES = {
     "GM_GDS": "intrinsic gain",
     "FT": "transit frequency gm / (2 pi cgg) (Hz)",
     "CGG_W": "gate capacitance per width (F/um)",
+    "VGS": "gate-source voltage (V)",
 }
 
 
@@ -168,6 +169,9 @@ class Table:
             vgs = np.array([self.vgs(l, vds, vsb, gm_id=target) for target in targets])
             if np.ndim(gm_id) == 0:
                 vgs = vgs[0]
+        if name.upper() == "VGS":
+            self._base(l, vsb, vds, vgs)
+            return float(vgs) if np.ndim(vgs) == 0 else np.asarray(vgs, dtype=float)
         value = self._figure(name.upper(), self._base(l, vsb, vds, vgs))
         return float(value) if np.ndim(value) == 0 else value
 

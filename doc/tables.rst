@@ -110,7 +110,7 @@ Lookup
    * - ``width(drain_current, gm_id, l, vds, vsb=0)``
      - the width in um that carries a current at a gm/ID
 
-L is in um and every voltage in V. The figures are ID, GM, GDS, GMBS, CGG, CGS, CGD, VTH and VDSAT of one 5 um finger, and the ratios below.
+L is in um and every voltage in V. The figures are ID, GM, GDS, GMBS, CGG, CGS, CGD, VTH and VDSAT of one 5 um finger, the ratios below, and VGS itself, which is useful with a gm/ID.
 
 .. list-table:: Ratios
    :header-rows: 1
@@ -149,13 +149,13 @@ An NMOS at tt is to carry 100 uA at gm/ID = 8 with L = 2 um, 1 V across it and i
    gate = nfet.vgs(2.0, 1.0, id_w=100e-6 / (fingers * 5))   # 1.0152 V
    nfet.look_up("GM_ID", 2.0, 1.0, vgs=gate)     # 8.077
 
-``python -m bolvod lookup nfet_g5v0d10v5 tt ID_W GM_GDS FT VDSAT --l 2 --vds 1 --gm-id 8`` prints the same point from the command line: gm/gds 582, fT 415 MHz and VDSAT 185 mV. The device is sized up to 15 whole fingers (w=75 nf=15), which moves its VGS to 1.0152 V and its gm/ID to 8.077. A direct ngspice operating point of that device at tt, VGS 1.015188 V and VDS 1 V gives ID = 99.998 uA and gm = 0.8077 mS, against 100 uA and 8.077 x 100 uA = 0.8077 mS from the table, so the finger count does not move the figures measurably. These figures come from the tables built for this page and a single run outside CI.
+``python -m bolvod lookup nfet_g5v0d10v5 tt ID_W GM_GDS FT VDSAT --l 2 --vds 1 --gm-id 8`` prints the same point from the command line: gm/gds 582, fT 415 MHz and VDSAT 185 mV. The device is sized up to 15 whole fingers (w=75 nf=15), which moves its VGS to 1.0152 V and its gm/ID to 8.077. A direct ngspice operating point of that device at tt, VGS 1.015188 V and VDS 1 V gives ID = 99.998 uA and gm = 0.8077 mS, against 100 uA and 8.077 x 100 uA = 0.8077 mS from the table, so the finger count does not move the figures measurably. These figures come from the tables that ``make tables`` built at commit 44afe4d and from a single operating point run outside CI.
 
 Checks
 ------
 
-``tests/test_tables.py`` compares the lookup with a direct ngspice operating point of each device at tt, at L = 1.7 um, VSB 0.3 V, VDS 1.23 V and VGS 1.33 V (NMOS) or 1.43 V (PMOS), a point between the nodes of every axis. ID and gm must agree within 2%. On the tables built for this page they agreed within 0.05%. The same test holds gm/ID within 25% of the square law 2/(VGS - VT) at L = 2 um, VDS 1.5 V and VSB 0, with VT the threshold that ngspice gives at the point. At VGS 1.3 V the NMOS has VGS - VT = 0.498 V and gm/ID = 3.71 against 4.01, and at VGS 1.5 V the PMOS 0.485 V and 3.73 against 4.12. An NMOS table read as PMOS, or a gate swept with the wrong sign, misses both.
+``tests/test_tables.py`` compares the lookup with a direct ngspice operating point of each device at tt, at L = 1.7 um, VSB 0.3 V, VDS 1.23 V and VGS 1.33 V (NMOS) or 1.43 V (PMOS), a point between the nodes of every axis. ID and gm must agree within 2%. On the tables of commit 44afe4d they agreed within 0.05%. The same test holds gm/ID within 25% of the square law 2/(VGS - VT) at L = 2 um, VDS 1.5 V and VSB 0, with VT the threshold that ngspice gives at the point. At VGS 1.3 V the NMOS has VGS - VT = 0.498 V and gm/ID = 3.71 against 4.01, and at VGS 1.5 V the PMOS 0.485 V and 3.73 against 4.12. A factor of 2 in gm/ID falls outside that band, and so would a PMOS swept with its gate on the wrong side of its source, whose gm/ID would read near its weak-inversion value of about 20.
 
-``studies/lookup_accuracy.py`` compares the lookup with ngspice at 40 random bias points for each device (seed 7, L from 0.5 to 20 um, VGS from 0.9 to 3.3 V). At tt, ss_hot and ff_cold, ID, gm, VTH and cgg agreed within 1.6% at every point and gds within 9.1%. The largest gds error, at ff_cold, is that of an NMOS with L = 0.97 um at VDS 3.3 V, where gds rises steeply with VDS.
+``studies/lookup_accuracy.py`` compares the lookup with ngspice at 40 random bias points for each device (seed 7, L from 0.5 to 20 um, VGS from 0.9 to 3.3 V). On the tables of commit 44afe4d, at tt, ss_hot and ff_cold, ID, gm, VTH, VDSAT and cgg agreed within 1.6% at every point and gds within 9.0%. Points with less than 1 nA were left out of the comparison of ID (one at tt and two at ff_cold, all PMOS). The largest gds error, at ff_cold, is that of an NMOS with L = 0.97 um at VDS 3.3 V, where gds rises steeply with VDS.
 
 The tables also show the kit's skewed sections in the sense that DR-12 records. At L = 2 um, VGS 2 V, VDS 1.5 V and VSB 0 the NMOS carries 170 uA in ``sf`` and 141 uA in ``fs``, and the PMOS 34 uA and 48 uA, so ``sf`` is a fast NMOS and a slow PMOS. ``tests/test_lookup.py`` holds both senses.

@@ -233,6 +233,14 @@ def test_vgs_for_a_gm_id_returns_that_gm_id(library, device, target):
     assert table.look_up("GM_ID", 2.0, 1.2, 0.3, gm_id=target) == pytest.approx(target, rel=1e-6)
 
 
+def test_vgs_is_a_figure_of_its_own(library):
+    table = library.table(PFET, "ff_cold")
+    assert table.look_up("VGS", 1.0, 1.5, 0.2, gm_id=9.0) == pytest.approx(table.vgs(1.0, 1.5, 0.2, gm_id=9.0))
+    assert table.look_up("VGS", 1.0, 1.5, 0.2, vgs=1.1) == 1.1
+    with pytest.raises(lookup.OutOfGrid):
+        table.look_up("VGS", 1.0, 1.5, 0.2, vgs=3.7)
+
+
 def test_a_higher_gm_id_needs_a_lower_vgs(library):
     table = library.table(NFET, "tt")
     assert table.vgs(2.0, 1.2, 0.0, gm_id=12) < table.vgs(2.0, 1.2, 0.0, gm_id=6)
