@@ -1,18 +1,17 @@
 """Model headers for plain ngspice runs at the locked corners and the crossings."""
 
-import os
 import pathlib
+import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from bolvod import kit  # noqa: E402
+from bolvod.kit import pdk_root  # noqa: E402
+
 SOURCES = [ROOT / "signoff" / "lvds_tx.limits.toml", ROOT / "studies" / "crossings.toml"]
 RESCAP = {"low": "low", "high": "high", None: "typical"}
-
-
-def pdk_root():
-    if not os.environ.get("PDK_ROOT"):
-        raise FileNotFoundError("PDK_ROOT is not set")
-    return pathlib.Path(os.environ["PDK_ROOT"])
 
 
 def corners():
@@ -55,9 +54,4 @@ def header(name):
 
 
 def spinit(workdir):
-    """Copies the kit's ngspice init, whose hsa mode bins multi-finger devices by finger."""
-    source = pdk_root() / "sky130A" / "libs.tech" / "ngspice" / "spinit"
-    text = source.read_text()
-    if "ngbehavior=hsa" not in text:
-        raise FileNotFoundError(f"{source} does not select the hsa compatibility mode")
-    pathlib.Path(workdir, ".spiceinit").write_text(text)
+    pathlib.Path(workdir, ".spiceinit").write_text(kit.spinit())

@@ -12,13 +12,12 @@ pole of the output capacitance and is no measure of it.
 import argparse
 import cmath
 import math
-import os
 import pathlib
 import re
 import subprocess
 import sys
 
-from corners import ROOT, header
+from corners import ROOT, header, spinit
 
 NETLIST = ROOT / "design" / "lvds_tx" / "lvds_tx.spice"
 STATES = (("high", 1), ("low", 0))
@@ -86,16 +85,6 @@ def broken_netlist(text):
     if not found:
         raise StudyError("no xma1 in the lvds_tx subcircuit")
     return "\n".join(lines) + "\n"
-
-
-def kit_file(*parts):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise StudyError("PDK_ROOT is not set")
-    path = pathlib.Path(pdk_root, "sky130A", "libs.tech", *parts)
-    if not path.is_file():
-        raise StudyError(f"no {path}")
-    return path
 
 
 def simulate(workdir, name, deck):
@@ -218,13 +207,9 @@ def main(argv=None):
         netlist = workdir / "lvds_tx_broken.spice"
         netlist.write_text(broken_netlist(pathlib.Path(args.netlist).read_text()))
 
-        # the kit's init selects the hsa mode, which bins a multi-finger device by finger width
-        spinit = kit_file("ngspice", "spinit").read_text()
-        if "ngbehavior=hsa" not in spinit:
-            raise StudyError("the kit's ngspice init does not select the hsa mode")
-        (workdir / ".spiceinit").write_text(spinit)
+        spinit(workdir)
         rows = run_corner(workdir, netlist, args)
-    except (OSError, KeyError, StudyError, subprocess.TimeoutExpired) as error:
+    except (OSError, RuntimeError, KeyError, StudyError, subprocess.TimeoutExpired) as error:
         print(f"loop_ac: {error}", file=sys.stderr)
         return 1
 

@@ -3,18 +3,14 @@ import pathlib
 import re
 import subprocess
 
+from bolvod import kit
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "design" / "lvds_tx" / "lvds_tx.spice"
 
 
 def kit_library():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise RuntimeError("PDK_ROOT is not set")
-    path = pathlib.Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise RuntimeError(f"no model library at {path}")
-    return path
+    return kit.library()
 
 
 def instances(path=NETLIST):
@@ -44,21 +40,7 @@ def instances(path=NETLIST):
 
 
 def kit_spinit(workdir):
-    """Puts the kit's ngspice init in the run folder.
-
-    Without its hsa compatibility mode ngspice bins a device of several fingers by its
-    total width, which picks the wrong model bin for the 5 V devices.
-    """
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise RuntimeError("PDK_ROOT is not set")
-    source = pathlib.Path(pdk_root) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
-    if not source.is_file():
-        raise RuntimeError(f"no ngspice init at {source}")
-    text = source.read_text()
-    if "ngbehavior=hsa" not in text:
-        raise RuntimeError(f"{source} does not select the hsa compatibility mode")
-    pathlib.Path(workdir, ".spiceinit").write_text(text)
+    pathlib.Path(workdir, ".spiceinit").write_text(kit.spinit())
 
 
 def run_bench(bench, corner, workdir, netlist=NETLIST):
