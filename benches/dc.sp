@@ -20,6 +20,8 @@ cloadn outn 0 2p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 foreach level 1 0
   foreach start 0 1
     alterparam din_level=$level
@@ -32,6 +34,11 @@ foreach level 1 0
     meas tran vr avg v(xdut.rtop) from=9.8u to=10u
     meas tran vv avg v(vref) from=9.8u to=10u
     echo settled din $level start $start outp $&vp outn $&vn rtop $&vr vref $&vv
+    let vod = v(outp) - v(outn)
+    let vos = (v(outp) + v(outn)) / 2
+    * the braces end the variable name, which would otherwise run on into the underscore
+    wrdata dc_din{$level}_start$start vod vos
+    echo waveform din $level start $start file dc_din{$level}_start$start
   end
 end
 .endc

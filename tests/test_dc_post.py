@@ -1,5 +1,6 @@
 import importlib.util
 import pathlib
+import shutil
 import subprocess
 import sys
 
@@ -9,18 +10,23 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "dc"
 POST = ROOT / "benches" / "dc_post.py"
 
-spec = importlib.util.spec_from_file_location("dc_post", POST)
-dc_post = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(dc_post)
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
-def log(levels):
-    lines = []
-    for (din, start), (outp, outn, rtop) in levels.items():
-        lines.append(
-            f"settled din {din} start {start} outp {outp} outn {outn} rtop {rtop} vref 1.25"
-        )
-    return "\n".join(lines) + "\n"
+dc_post = load("dc_post", POST)
+make_cases = load("make_cases", CASES / "make_cases.py")
+
+
+def levels_case(tmp_path, levels):
+    """A generated case from (outp, outn, rtop) of each state and start."""
+    specs = [make_cases.case(din, start, outp=outp, outn=outn, rtop=rtop)
+             for (din, start), (outp, outn, rtop) in levels.items()]
+    return make_cases.write(tmp_path / "levels", specs)
 
 
 def settled(high0, high1, low0, low1):
@@ -31,10 +37,17 @@ def run_file(path):
     return subprocess.run([sys.executable, str(POST), str(path)], capture_output=True, text=True)
 
 
-def run(text, tmp_path):
-    path = tmp_path / "run.log"
-    path.write_text(text)
-    return run_file(path)
+def copied(name, tmp_path):
+    folder = tmp_path / name
+    shutil.copytree(CASES / name, folder)
+    return folder
+
+
+def run_edited_log(tmp_path, edit, name="tt"):
+    folder = copied(name, tmp_path)
+    log = folder / "run.log"
+    log.write_text(edit(log.read_text()))
+    return run_file(log)
 
 
 def values(stdout):
@@ -45,36 +58,46 @@ def values(stdout):
     return rows
 
 
+def assert_fails(result, message):
+    assert result.returncode != 0
+    assert message in result.stderr, result.stderr
+    assert result.stdout == ""
+
+
 def test_levels_at_tt():
-    rows = values(run_file(CASES / "tt.txt").stdout)
-    assert rows["vod"] == pytest.approx([334.28] * 4)
-    assert rows["vos"] == pytest.approx([1248.47] * 4)
+    result = run_file(CASES / "tt" / "run.log")
+    assert result.returncode == 0, result.stderr
+    rows = values(result.stdout)
+    assert rows["vod"] == pytest.approx([315.99] * 4)
+    assert rows["vos"] == pytest.approx([1246.305] * 4)
     assert rows["delta_vod"] == [0.0]
     assert rows["delta_vos"] == [0.0]
     assert rows["start_spread"] == [0.0]
-    assert rows["vref_error"] == pytest.approx([2.22])
+    assert rows["vref_error"] == pytest.approx([1.0])
+    assert rows["settle"] == pytest.approx([6315.0], abs=0.1)
+    assert rows["polarity_errors"] == [0]
 
 
 def test_vod_is_a_magnitude_and_deltas_are_signed(tmp_path):
-    text = log(settled((1.45, 1.10, 1.25), (1.45, 1.10, 1.25),
-                       (1.11, 1.41, 1.25), (1.11, 1.41, 1.25)))
-    rows = values(run(text, tmp_path).stdout)
+    log = levels_case(tmp_path, settled((1.45, 1.10, 1.25), (1.45, 1.10, 1.25),
+                                        (1.11, 1.41, 1.25), (1.11, 1.41, 1.25)))
+    rows = values(run_file(log).stdout)
     assert rows["vod"] == pytest.approx([350, 350, 300, 300])
     assert rows["delta_vod"] == pytest.approx([50])
     assert rows["delta_vos"] == pytest.approx([275 - 260])
 
-    swapped = log(settled((1.11, 1.41, 1.25), (1.11, 1.41, 1.25),
-                          (1.45, 1.10, 1.25), (1.45, 1.10, 1.25)))
-    rows = values(run(swapped, tmp_path).stdout)
+    swapped = levels_case(tmp_path, settled((1.11, 1.41, 1.25), (1.11, 1.41, 1.25),
+                                            (1.45, 1.10, 1.25), (1.45, 1.10, 1.25)))
+    rows = values(run_file(swapped).stdout)
     assert rows["delta_vod"] == pytest.approx([-50])
     assert rows["delta_vos"] == pytest.approx([260 - 275])
 
 
 def test_vod_and_vos_printed_from_each_start(tmp_path):
     # a loop that latches from the start at VDD must show in vod and vos themselves
-    text = log(settled((1.42, 1.08, 1.25), (3.20, 3.19, 1.25),
-                       (1.08, 1.42, 1.25), (1.08, 1.42, 1.25)))
-    rows = values(run(text, tmp_path).stdout)
+    log = levels_case(tmp_path, settled((1.42, 1.08, 1.25), (3.20, 3.19, 1.25),
+                                        (1.08, 1.42, 1.25), (1.08, 1.42, 1.25)))
+    rows = values(run_file(log).stdout)
     assert rows["vod"] == pytest.approx([340, 10, 340, 340])
     assert rows["vos"][1] == pytest.approx(3195)
 
@@ -87,7 +110,7 @@ def test_start_spread_takes_the_largest(tmp_path, order):
         levels = settled(small[0], small[1], large[0], large[1])
     else:
         levels = settled(large[0], large[1], small[0], small[1])
-    rows = values(run(log(levels), tmp_path).stdout)
+    rows = values(run_file(levels_case(tmp_path, levels)).stdout)
     # vod moves 20 mV and vos 10 mV in the state with the larger spread
     assert rows["start_spread"] == pytest.approx([20])
 
@@ -98,34 +121,149 @@ def test_vref_error_keeps_the_largest_magnitude_and_its_sign(tmp_path, order):
     first, second = (small, large) if order == "small first" else (large, small)
     levels = settled((1.42, 1.08, first), (1.42, 1.08, first),
                      (1.08, 1.42, second), (1.08, 1.42, second))
-    rows = values(run(log(levels), tmp_path).stdout)
+    rows = values(run_file(levels_case(tmp_path, levels)).stdout)
     assert rows["vref_error"] == pytest.approx([-12])
 
 
+@pytest.mark.parametrize("name, latest", [("vdd_last", 6200), ("zero_last", 5600)])
+def test_settle_is_the_latest_case(name, latest):
+    result = run_file(CASES / name / "run.log")
+    assert result.returncode == 0, result.stderr
+    assert values(result.stdout)["settle"] == pytest.approx([latest], abs=0.01)
+
+
+def test_settle_just_inside_the_averaging_interval():
+    # the tail of the ramp inside the last 200 ns lifts the settled level by 6 uV
+    result = run_file(CASES / "inside_window" / "run.log")
+    assert result.returncode == 0, result.stderr
+    assert values(result.stdout)["settle"] == pytest.approx([9795], abs=0.1)
+
+
+def test_settle_just_outside_the_averaging_interval_fails():
+    result = run_file(CASES / "outside_window" / "run.log")
+    assert_fails(result, "din low start VDD: not settled")
+
+
+def test_start_that_never_settles_fails():
+    result = run_file(CASES / "never_settles" / "run.log")
+    assert_fails(result, "din high start VDD: not settled")
+
+
+def test_averaging_interval_follows_the_waveform(tmp_path):
+    # a bench twice as long reads its settle time against its own last 200 ns
+    long = 20e-6
+    specs = [make_cases.case(din, start, end=long) for din, start in ((1, 0), (1, 1), (0, 0))]
+    specs.append(make_cases.case(0, 1, vos_enters=long - 210e-9, end=long))
+    result = run_file(make_cases.write(tmp_path / "long", specs))
+    assert result.returncode == 0, result.stderr
+    assert values(result.stdout)["settle"] == pytest.approx([19790], abs=0.01)
+
+
+@pytest.mark.parametrize("wrong", [
+    [(1, 0)],
+    [(0, 1)],
+    [(1, 0), (1, 1)],
+    [(0, 0), (0, 1)],
+], ids=["din high from 0 V", "din low from VDD", "din high", "din low"])
+def test_each_polarity_error_is_counted(tmp_path, wrong):
+    specs = []
+    for din, start in ((1, 0), (1, 1), (0, 0), (0, 1)):
+        if (din, start) in wrong:
+            outp, outn = make_cases.HIGH if din == 0 else make_cases.HIGH[::-1]
+            specs.append(make_cases.case(din, start, outp=outp, outn=outn))
+        else:
+            specs.append(make_cases.case(din, start))
+    result = run_file(make_cases.write(tmp_path / "polarity", specs))
+    assert result.returncode == 0, result.stderr
+    rows = values(result.stdout)
+    assert rows["polarity_errors"] == [len(wrong)]
+    assert rows["vod"] == pytest.approx([315.99] * 4)
+
+
+def test_equal_outputs_count_as_a_polarity_error(tmp_path):
+    specs = [make_cases.case(1, 0), make_cases.case(1, 1, outp=1.25, outn=1.25),
+             make_cases.case(0, 0), make_cases.case(0, 1)]
+    rows = values(run_file(make_cases.write(tmp_path / "equal", specs)).stdout)
+    assert rows["polarity_errors"] == [1]
+
+
+def test_garbled_settled_line_fails(tmp_path):
+    result = run_edited_log(
+        tmp_path, lambda text: text.replace("settled din 0 start 1", "settled din 0 strat 1"))
+    assert_fails(result, "unreadable line")
+
+
 def test_missing_state_fails(tmp_path):
-    text = "\n".join((CASES / "tt.txt").read_text().splitlines()[:-1]) + "\n"
-    result = run(text, tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
+    result = run_edited_log(tmp_path, lambda text: text.replace("settled din 0 start 1", "#"))
+    assert_fails(result, "no settled levels for din low start VDD")
 
 
 def test_garbled_number_fails(tmp_path):
-    text = (CASES / "tt.txt").read_text().replace("outn 1.08133", "outn 1.0x133", 1)
-    result = run(text, tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
+    result = run_edited_log(tmp_path, lambda text: text.replace("outn 1.08831", "outn 1.0x831", 1))
+    assert_fails(result, "outn is not a number")
 
 
 def test_failed_measure_fails(tmp_path):
     # ngspice leaves the variable name in place when a measure fails
-    text = (CASES / "tt.txt").read_text().replace("outp 1.41561", "outp $&vp", 1)
-    assert run(text, tmp_path).returncode != 0
+    result = run_edited_log(tmp_path, lambda text: text.replace("outp 1.4043", "outp $&vp", 1))
+    assert_fails(result, "outp is not a number")
 
 
 def test_state_printed_twice_fails(tmp_path):
-    text = (CASES / "tt.txt").read_text()
-    text += text.splitlines()[2] + "\n"
-    assert run(text, tmp_path).returncode != 0
+    def twice(text):
+        line = next(line for line in text.splitlines() if line.startswith("settled"))
+        return text + line + "\n"
+    assert_fails(run_edited_log(tmp_path, twice), "printed twice")
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    folder = copied("tt", tmp_path)
+    (folder / "dc_din0_start1").unlink()
+    assert_fails(run_file(folder / "run.log"), "din low start VDD: cannot read")
+
+
+def test_garbled_waveform_line_fails(tmp_path):
+    folder = copied("tt", tmp_path)
+    path = folder / "dc_din1_start0"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(run_file(folder / "run.log"), "din high start 0 V: unreadable line")
+
+
+def test_waveform_with_other_columns_fails(tmp_path):
+    folder = copied("tt", tmp_path)
+    path = folder / "dc_din1_start0"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([" time v(outp) v(outn)"] + lines[1:]) + "\n")
+    assert_fails(run_file(folder / "run.log"), "columns")
+
+
+def test_truncated_waveform_fails(tmp_path):
+    # a run cut short leaves a waveform still moving at its last point
+    folder = copied("tt", tmp_path)
+    path = folder / "dc_din1_start1"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:40]) + "\n")
+    assert_fails(run_file(folder / "run.log"), "din high start VDD: not settled")
+
+
+def test_file_named_twice_fails(tmp_path):
+    result = run_edited_log(tmp_path, lambda text: text.replace(
+        "file dc_din0_start1", "file dc_din0_start0"))
+    assert_fails(result, "named by two cases")
+
+
+def test_missing_waveform_line_fails(tmp_path):
+    result = run_edited_log(tmp_path, lambda text: text.replace(
+        "waveform din 1 start 1 file dc_din1_start1", ""))
+    assert_fails(result, "no waveform for din high start VDD")
+
+
+def test_garbled_waveform_log_line_fails(tmp_path):
+    result = run_edited_log(tmp_path, lambda text: text.replace(
+        "waveform din 1 start 1 file", "waveform din 1 start 1 fle"))
+    assert_fails(result, "unreadable line")
 
 
 def test_missing_log_fails(tmp_path):

@@ -9,7 +9,8 @@ PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
 def test_every_fault_has_a_patch():
-    assert {patch.stem for patch in PATCHES} == {"cmfb_swap", "sink_l_half", "sense_short"}
+    assert {patch.stem for patch in PATCHES} == {
+        "cmfb_swap", "sink_l_half", "sense_short", "rref_long", "bridge_gates_swapped"}
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
