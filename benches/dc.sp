@@ -15,8 +15,9 @@ cloadn outn 0 2p
 .option method=gear
 .include $ROOT/benches/nodeset.inc
 * the nets that the start drives far from their settled levels, as the schematic has them at tt
-.nodeset v(xdut.mcg)={start_level*vdd} v(xdut.vcm)={start_level*vdd} v(xdut.ctail)={start_level*1.94}
-+ v(xdut.ptop)={vdd-0.36*(1-start_level)} v(xdut.nbot)={start_level*1.77} v(xdut.cd1)={vdd-0.45-0.66*start_level}
+.nodeset v(xdut.mcg)={start_level*vdd+(1-start_level)*0.81} v(xdut.ccz)={start_level*vdd+(1-start_level)*0.81}
++ v(xdut.vcm)={start_level*vdd} v(xdut.as1)={0.04+start_level*1.86} v(xdut.as2)={0.37+start_level*0.63}
++ v(xdut.ptop)={vdd-0.46*(1-start_level)} v(xdut.nbot)={start_level*1.77} v(xdut.cd1)={vdd-0.53-0.86*start_level}
 
 .control
 set num_threads=1

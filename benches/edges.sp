@@ -11,7 +11,8 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 .include $ROOT/benches/nodeset.inc
 * the settled levels of the common-mode loop and the bridge, as the schematic has them at tt
-.nodeset v(xdut.mcg)=1.77 v(xdut.vcm)=1.25 v(xdut.ptop)={vdd-0.92} v(xdut.nbot)=0.98 v(xdut.cd1)={vdd-1.0} v(xdut.ctail)=0.37
+.nodeset v(xdut.mcg)=1.77 v(xdut.ccz)=1.77 v(xdut.vcm)=1.25 v(xdut.ptop)={vdd-0.92} v(xdut.nbot)=0.98
++ v(xdut.cd1)={vdd-1.27} v(xdut.as1)=0.38 v(xdut.as2)=0.38
 
 .control
 set num_threads=1
