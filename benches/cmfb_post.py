@@ -9,12 +9,16 @@ as from a loop-broken AC analysis. The output pole is the conductance over the
 capacitance of the outputs at crossover, so ugf_ratio is the ratio of the imaginary to
 the real part of Y there.
 
-Amplifier poles far above crossover barely shape the response, so they are missed, and
-the phase margin reads 1 to 2 degrees above a loop-broken AC analysis at every corner.
-The ratio of successive extrema of the response is not used. The drain capacitance of
-the sink and the current sources puts a pole-zero pair below 1 MHz into Y, whose phase
-lag at crossover hardly shows in the ringing, so that ratio read the margin 5 to 6
-degrees high. Nothing is read from extrema, so an over-damped loop needs no special case.
+The zero of xrz and xcc gives the loop admittance a proportional part, which this reading
+counts in Y. The loop broken at the amplifier then crosses over 1.2 to 1.7 times higher
+than L, with a margin 0.9 to 2.8 degrees higher, for the same closed-loop impedance.
+studies/loop_ac.py passes the impedance of its AC analysis to impedance_figures to give
+the figures this bench should read.
+
+The ratio of successive extrema of the response is not used. The drain capacitance of the
+sink and the current sources puts a pole-zero pair below 1 MHz into Y, whose phase lag at
+crossover hardly shows in the ringing, so that ratio read the margin 5 to 6 degrees high.
+Nothing is read from extrema, so an over-damped loop needs no special case.
 """
 
 import cmath
@@ -128,16 +132,15 @@ def unwrapped(values):
     return phases
 
 
-def loop_figures(times, levels, drives):
-    """Unity-gain frequency (Hz), phase margin (degrees) and its ratio to the output pole."""
-    check_response(times, levels, drives)
-    response = transform(times, levels)
-    drive = transform(times, drives)
-    omegas = [2 * math.pi * frequency for frequency in FREQUENCIES]
-    impedance = [v / i for v, i in zip(response, drive)]
+def impedance_figures(frequencies, impedance):
+    """Unity-gain frequency (Hz), phase margin (degrees) and its ratio to the output pole,
+    from the closed-loop common-mode impedance at rising frequencies."""
+    omegas = [2 * math.pi * frequency for frequency in frequencies]
 
     estimates = [-omega * (1 / z).imag for omega, z, frequency
-                 in zip(omegas, impedance, FREQUENCIES) if K_BAND[0] <= frequency <= K_BAND[1]]
+                 in zip(omegas, impedance, frequencies) if K_BAND[0] <= frequency <= K_BAND[1]]
+    if not estimates:
+        raise BenchError("no frequency in the K band")
     gain = sum(estimates) / len(estimates)
     if gain <= 0:
         raise BenchError("the loop does not oppose the step")
@@ -148,13 +151,13 @@ def loop_figures(times, levels, drives):
     magnitudes = [abs(value) for value in loop]
     phases = unwrapped(loop)
     crossing = next((i for i in range(1, len(loop))
-                     if FREQUENCIES[i - 1] > K_BAND[1] and magnitudes[i - 1] >= 1 > magnitudes[i]),
+                     if frequencies[i - 1] > K_BAND[1] and magnitudes[i - 1] >= 1 > magnitudes[i]),
                     None)
     if crossing is None:
         raise BenchError("the loop gain does not fall through 1")
     fraction = math.log(magnitudes[crossing - 1]) / math.log(
         magnitudes[crossing - 1] / magnitudes[crossing])
-    ugf = FREQUENCIES[crossing - 1] * (FREQUENCIES[crossing] / FREQUENCIES[crossing - 1]) ** fraction
+    ugf = frequencies[crossing - 1] * (frequencies[crossing] / frequencies[crossing - 1]) ** fraction
     if ugf < LOWEST_UGF:
         raise BenchError(f"unity-gain frequency {ugf / 1e6:.3f} MHz is too close to the K band")
     margin = 180 + phases[crossing - 1] + fraction * (phases[crossing] - phases[crossing - 1])
@@ -166,6 +169,15 @@ def loop_figures(times, levels, drives):
     if at_ugf.real <= 0 or at_ugf.imag <= 0:
         raise BenchError(f"the output admittance {at_ugf:.3g} S at crossover is not an RC")
     return ugf, margin, at_ugf.imag / at_ugf.real
+
+
+def loop_figures(times, levels, drives):
+    """Unity-gain frequency (Hz), phase margin (degrees) and its ratio to the output pole."""
+    check_response(times, levels, drives)
+    response = transform(times, levels)
+    drive = transform(times, drives)
+    impedance = [v / i for v, i in zip(response, drive)]
+    return impedance_figures(FREQUENCIES, impedance)
 
 
 def figures(files):

@@ -272,7 +272,7 @@ MC1 and MC2 keep at least 0.6 V at ss_hot (694 mV) and at every crossing listed.
 Common-mode loop
 ----------------
 
-The cmfb bench injects a 10 uA step into each output and records the common mode and the injected current. Its post script divides their Fourier transforms to get the closed-loop common-mode impedance, takes the loop's integrator gain from it between 30 and 100 kHz, and rebuilds the loop gain, from which it reads the unity-gain frequency and the phase margin (DR-9). ``python3 studies/loop_ac.py --corner CORNER`` breaks the loop at the gate of xma1 on the schematic and runs an AC analysis. The two were run on the schematic, the bench with ``signoff sim signoff/lvds_tx.toml cmfb --schematic``, both on commit 666aeca. Both states gave the same figures.
+The cmfb bench injects a 10 uA step into each output and records the common mode and the injected current. Its post script divides their Fourier transforms to get the closed-loop common-mode impedance, takes the loop's integrator gain from it between 30 and 100 kHz, and rebuilds the loop gain, from which it reads the unity-gain frequency and the phase margin (DR-9). ``python3 studies/loop_ac.py --corner CORNER`` breaks the loop at the gate of xma1 on the schematic and runs an AC analysis. It also forms the closed-loop impedance Z_open / (1 + L) from that analysis and passes it to the bench's post script, and prints what the bench should read beside the broken loop's figures. The two were run on the schematic, the bench with ``signoff sim signoff/lvds_tx.toml cmfb --schematic``, both on commit 666aeca. Both states gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -308,7 +308,9 @@ The cmfb bench injects a 10 uA step into each output and records the common mode
      - 3.84
      - 3.63
 
-The bench reads 1.3 to 2.0 degrees and about 6% above the broken loop at every corner, because the amplifier's mirror pole, near 80 MHz, hardly shows in the response. A first bench that read the damping from the ratio of two extrema of the response read 5 to 6 degrees high, because the drain capacitance of the sink and the current sources puts a pole-zero pair below 1 MHz into the output impedance, whose phase lag near crossover hardly shows in the ringing.
+On that design the bench read 1.3 to 2.0 degrees and about 6% above the broken loop at every corner, because the amplifier's mirror pole, near 80 MHz, hardly shows in the response. A first bench that read the damping from the ratio of two extrema of the response read 5 to 6 degrees high, because the drain capacitance of the sink and the current sources puts a pole-zero pair below 1 MHz into the output impedance, whose phase lag near crossover hardly shows in the ringing.
+
+The series zero of xrz and xcc gives the loop admittance a proportional part, which the bench counts in the output admittance. Its loop gain then crosses over below the broken loop's while the closed-loop impedance is the same, so ``tests/test_loop_ac.py`` holds the bench at tt to the study's reading of Z_open / (1 + L), within 1 degree and 5%, and requires only that the broken loop's margin be no more than 1 degree below the bench's. On the schematic of commit 8da522b, with ``python3 studies/loop_ac.py --corner CORNER`` and ``signoff sim signoff/lvds_tx.toml cmfb --corner CORNER --schematic`` at tt, ss_hot, ff_cold, sf and fs, the bench agreed with that reading within 0.14 degrees and crossed over 1.5 to 2.0% higher. The broken loop crossed over 1.2 to 1.7 times higher than the bench, with a margin 0.9 to 2.8 degrees higher.
 
 The loop meets 60 degrees only at ss_hot. Against the design of commit 3289114 (59.5 degrees at tt), the lower on level of the PMOS switches costs about 3 degrees and the reservoir on ptop about 3.5 degrees more (56.6 degrees at tt without it). The stretch row phase_margin therefore misses at four corners, and the unity-gain frequency is above half the output pole wherever the margin is below 63.4 degrees (DR-11). The loop is redesigned with its bias taken from the reference, and these misses stand in ``signoff/pending``.
 

@@ -7,10 +7,19 @@ outputs gives the common-mode output impedance, whose -3 dB frequency is printed
 that the drain capacitance of the sink and the current sources (nbot, ptop) puts a
 pole-zero pair below 1 MHz into that impedance, so the -3 dB point lies well below the
 pole of the output capacitance and is no measure of it.
+
+The closed-loop impedance Z_open / (1 + L) is interpolated to the frequencies of the cmfb
+bench and read by the bench's post script, which gives the figures the bench should read.
+The bench takes the loop admittance for a pure integrator and counts the rest in the output
+admittance. The zero of xrz and xcc adds a proportional part to the loop admittance, so the
+bench's crossover lies below that of the broken loop, although both describe the same
+closed-loop impedance.
 """
 
 import argparse
+import bisect
 import cmath
+import importlib.util
 import math
 import pathlib
 import re
@@ -20,7 +29,12 @@ import sys
 from corners import ROOT, header, spinit
 
 NETLIST = ROOT / "design" / "lvds_tx" / "lvds_tx.spice"
+BENCH_POST = ROOT / "benches" / "cmfb_post.py"
 STATES = (("high", 1), ("low", 0))
+
+spec = importlib.util.spec_from_file_location("cmfb_post", BENCH_POST)
+cmfb_post = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(cmfb_post)
 
 DECK = """lvds_tx common-mode loop broken at the amplifier input
 {header}
@@ -159,6 +173,44 @@ def loop_figures(frequencies, loop):
     return ugf, 180 + phase
 
 
+def same_sweep(loop_frequencies, impedance_frequencies):
+    if len(loop_frequencies) != len(impedance_frequencies):
+        raise StudyError(f"the loop run has {len(loop_frequencies)} frequencies and the "
+                         f"impedance run {len(impedance_frequencies)}")
+    for first, second in zip(loop_frequencies, impedance_frequencies):
+        if abs(first - second) > 1e-6 * first:
+            raise StudyError(f"the loop and impedance runs differ in frequency at {first:g} Hz")
+
+
+def on_bench_frequencies(frequencies, values):
+    """Values at the bench's frequencies, log magnitude and phase interpolated on log frequency."""
+    wanted = cmfb_post.FREQUENCIES
+    if not frequencies[0] <= wanted[0] or not wanted[-1] <= frequencies[-1]:
+        raise StudyError(f"the sweep does not cover the bench's {wanted[0]:g} to "
+                         f"{wanted[-1]:g} Hz")
+    phases = unwrapped_phase(values)
+    result = []
+    for frequency in wanted:
+        index = max(1, bisect.bisect_left(frequencies, frequency))
+        low, high = frequencies[index - 1], frequencies[index]
+        fraction = math.log(frequency / low) / math.log(high / low)
+        before, after = abs(values[index - 1]), abs(values[index])
+        magnitude = before * (after / before) ** fraction
+        phase = phases[index - 1] + fraction * (phases[index] - phases[index - 1])
+        result.append(cmath.rect(magnitude, math.radians(phase)))
+    return result
+
+
+def bench_figures(frequencies, loop, impedance):
+    """What the cmfb bench reads from the closed-loop impedance."""
+    closed = [open_loop / (1 + gain) for open_loop, gain in zip(impedance, loop)]
+    try:
+        return cmfb_post.impedance_figures(cmfb_post.FREQUENCIES,
+                                           on_bench_frequencies(frequencies, closed))
+    except cmfb_post.BenchError as error:
+        raise StudyError(f"bench reading: {error}") from None
+
+
 def pole_figure(frequencies, impedance):
     magnitudes = [abs(value) for value in impedance]
     _, pole = crossing(frequencies, magnitudes, magnitudes[0] / math.sqrt(2))
@@ -183,9 +235,16 @@ def run_corner(workdir, netlist, args):
             loop.append(-vcm / vcm_in)
         ugf, margin = loop_figures(frequencies, loop)
 
-        frequencies, values = read_complex(workdir / f"impedance_din{level}", 2)
-        pole = pole_figure(frequencies, [(outp + outn) / 2 for outp, outn in values])
-        rows.append((state, ugf, margin, pole))
+        impedance_frequencies, values = read_complex(workdir / f"impedance_din{level}", 2)
+        same_sweep(frequencies, impedance_frequencies)
+        impedance = [(outp + outn) / 2 for outp, outn in values]
+        pole = pole_figure(frequencies, impedance)
+
+        try:
+            bench = bench_figures(frequencies, loop, impedance)
+        except StudyError as error:
+            raise StudyError(f"din {state}: {error}") from None
+        rows.append((state, ugf, margin, pole, *bench))
     return rows
 
 
@@ -214,9 +273,11 @@ def main(argv=None):
         return 1
 
     print(f"lvds_tx common-mode loop at {args.corner}")
-    print(f"{'din':<6}{'ugf_mhz':>10}{'phase_margin':>14}{'impedance_3db_mhz':>19}")
-    for state, ugf, margin, pole in rows:
-        print(f"{state:<6}{ugf / 1e6:>10.3f}{margin:>14.2f}{pole / 1e6:>19.3f}")
+    print(f"{'din':<6}{'ugf_mhz':>10}{'phase_margin':>14}{'impedance_3db_mhz':>19}"
+          f"{'bench_ugf_mhz':>15}{'bench_margin':>14}{'bench_ugf_ratio':>17}")
+    for state, ugf, margin, pole, bench_ugf, bench_margin, bench_ratio in rows:
+        print(f"{state:<6}{ugf / 1e6:>10.3f}{margin:>14.2f}{pole / 1e6:>19.3f}"
+              f"{bench_ugf / 1e6:>15.3f}{bench_margin:>14.2f}{bench_ratio:>17.3f}")
     return 0
 
 

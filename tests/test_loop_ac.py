@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import os
 import pathlib
 import subprocess
@@ -19,11 +20,17 @@ spec = importlib.util.spec_from_file_location("loop_ac", STUDY)
 loop_ac = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(loop_ac)
 
-# The bench reads 1.3 to 2 degrees and 3 to 6 % above the broken loop at every locked
-# corner, because the response hardly shows the amplifier's mirror pole near 80 MHz.
-# 5 degrees and 15 % hold that with room and still catch a crossover off by a factor of 2.
-MARGIN_TOLERANCE = 5
-UGF_TOLERANCE = 0.15
+# The bench is held to what its own post script reads from the study's Z_open / (1 + L).
+# The transient and the AC analysis differ by 0.13 degrees and 1.9 % at tt on the
+# schematic, and by at most 0.14 degrees and 2.0 % at the other locked corners. 1 degree
+# and 5 % hold that with room and still catch a crossover off by a factor of 2.
+MARGIN_TOLERANCE = 1
+UGF_TOLERANCE = 0.05
+
+# The bench counts the proportional part of the loop admittance, from the zero of xrz and
+# xcc, in the output admittance, so the broken loop crosses over 1.2 to 1.7 times higher.
+# Its margin stays above the bench's, by 1.7 degrees at tt and 0.9 to 2.8 at the corners.
+BROKEN_LOOP_SLACK = 1
 
 
 def bench_figures(workdir):
@@ -35,7 +42,8 @@ def bench_figures(workdir):
     for line in result.stdout.splitlines():
         name, value = line.split(" = ")
         rows.setdefault(name, []).append(float(value))
-    return dict(zip(("high", "low"), zip(rows["phase_margin"], rows["ugf_mhz"])))
+    return {state: {name: rows[name][index] for name in ("phase_margin", "ugf_mhz")}
+            for index, state in enumerate(("high", "low"))}
 
 
 def study_figures(workdir):
@@ -43,11 +51,13 @@ def study_figures(workdir):
                             capture_output=True, text=True, cwd=ROOT, timeout=900)
     assert result.returncode == 0, result.stderr
     rows = {}
+    names = []
     for line in result.stdout.splitlines():
         words = line.split()
-        if words and words[0] in ("high", "low"):
-            ugf, margin = float(words[1]), float(words[2])
-            rows[words[0]] = (margin, ugf)
+        if words and words[0] == "din":
+            names = words[1:]
+        elif words and words[0] in ("high", "low"):
+            rows[words[0]] = dict(zip(names, map(float, words[1:])))
     assert set(rows) == {"high", "low"}, result.stdout
     return rows
 
@@ -59,15 +69,23 @@ def figures(tmp_path_factory):
 
 
 @pytest.mark.parametrize("state", ["high", "low"])
-def test_bench_margin_follows_the_broken_loop(figures, state):
+def test_bench_margin_follows_the_closed_loop_reading(figures, state):
     bench, study = figures
-    assert bench[state][0] == pytest.approx(study[state][0], abs=MARGIN_TOLERANCE)
+    assert bench[state]["phase_margin"] == pytest.approx(study[state]["bench_margin"],
+                                                         abs=MARGIN_TOLERANCE)
 
 
 @pytest.mark.parametrize("state", ["high", "low"])
-def test_bench_crossover_follows_the_broken_loop(figures, state):
+def test_bench_crossover_follows_the_closed_loop_reading(figures, state):
     bench, study = figures
-    assert bench[state][1] == pytest.approx(study[state][1], rel=UGF_TOLERANCE)
+    assert bench[state]["ugf_mhz"] == pytest.approx(study[state]["bench_ugf_mhz"],
+                                                    rel=UGF_TOLERANCE)
+
+
+@pytest.mark.parametrize("state", ["high", "low"])
+def test_broken_loop_margin_is_not_below_the_bench(figures, state):
+    bench, study = figures
+    assert study[state]["phase_margin"] >= bench[state]["phase_margin"] - BROKEN_LOOP_SLACK
 
 
 def run_study(tmp_path, *arguments, env=None):
@@ -113,6 +131,34 @@ def test_loop_gain_that_never_falls_through_1_fails():
     frequencies = [1e3 * 10 ** (step / 10) for step in range(60)]
     with pytest.raises(loop_ac.StudyError, match="never falls"):
         loop_ac.loop_figures(frequencies, [complex(0, -1e9 / frequency) for frequency in frequencies])
+
+
+def test_runs_on_other_frequencies_fail():
+    frequencies = [1e3 * 10 ** (step / 50) for step in range(300)]
+    with pytest.raises(loop_ac.StudyError, match="differ in frequency"):
+        loop_ac.same_sweep(frequencies, [frequency * 1.001 for frequency in frequencies])
+    with pytest.raises(loop_ac.StudyError, match="frequencies"):
+        loop_ac.same_sweep(frequencies, frequencies[:-1])
+
+
+def test_sweep_short_of_the_bench_frequencies_fails():
+    frequencies = [1e3 * 10 ** (step / 50) for step in range(250)]
+    values = [complex(1, 0)] * len(frequencies)
+    with pytest.raises(loop_ac.StudyError, match="does not cover"):
+        loop_ac.on_bench_frequencies(frequencies, values)
+
+
+def test_bench_reading_of_a_known_loop():
+    # an integrator K/s and an output pole at 2 MHz give a 45 degree margin at the pole
+    frequencies = [1e3 * 10 ** (step / 50) for step in range(300)]
+    pole = 2 * math.pi * 2e6
+    impedance = [1 / (1e-12 * (pole + 2j * math.pi * frequency)) for frequency in frequencies]
+    loop = [1e-12 * pole * math.sqrt(2) * pole / (2j * math.pi * frequency) * z
+            for frequency, z in zip(frequencies, impedance)]
+    ugf, margin, ratio = loop_ac.bench_figures(frequencies, loop, impedance)
+    assert ugf == pytest.approx(2e6, rel=0.01)
+    assert margin == pytest.approx(45, abs=0.2)
+    assert ratio == pytest.approx(1, rel=0.01)
 
 
 def test_garbled_data_fails(tmp_path):
