@@ -225,8 +225,16 @@ class Element:
         return self.outline[2] - self.outline[0]
 
     def fits(self, slot):
-        return (self.kind == slot.kind and self.width <= slot.width
-                and [p.net for p in self.pins] == [p.net for p in slot.pins])
+        return self.kind == slot.kind and all(counterpart(pin, index, slot) is not None
+                                              for index, pin in enumerate(self.pins))
+
+
+def counterpart(pin, index, slot):
+    # a pin whose net differs from the slot's pin in its place takes the stubs of the
+    # slot's pin on its own net, so that a diode can stand in a slot of its mirror
+    if index < len(slot.pins) and slot.pins[index].net == pin.net:
+        return slot.pins[index]
+    return next((model for model in slot.pins if model.net == pin.net), None)
 
 
 def mos_element(name, kind, block, variant, nets, wiring):
@@ -470,11 +478,24 @@ def make_rows(items_of_rows, plan):
                 if pin.wide and pin.kind == "strap":
                     pin.count = max(1, round(element.width / every))
 
-        # sub-rows share their stubs, so every slot holds the same device in each
+        # sub-rows share their stubs, so every slot holds devices on the same nets
+        natural = {element.name: element.outline for element in devices}
+
         def arrange(count):
+            for element in devices:
+                element.outline = natural[element.name]
             size = math.ceil(len(devices) / count)
             chunks = [devices[i:i + size] for i in range(0, len(devices), size)]
             template = chunks[0]
+
+            # the devices of a slot share its origin, so the slot spans all of them
+            for index, slot in enumerate(template):
+                for chunk in chunks[1:]:
+                    if index < len(chunk):
+                        other = chunk[index].outline
+                        slot.outline = (min(slot.outline[0], other[0]), slot.outline[1],
+                                        max(slot.outline[2], other[2]), slot.outline[3])
+
             if kind in TAP_LAYERS:
                 template = with_taps(template, kind, f"{row_plan['name']}_0", plan)
             subrows = [template]
@@ -566,8 +587,8 @@ def choose_channels(rows):
         for subrow in row.subrows[1:]:
             for slot, element in zip(row.template, subrow):
                 if element is not None and element.kind != "tap":
-                    for pin, model in zip(element.pins, slot.pins):
-                        pin.channel = model.channel
+                    for index, pin in enumerate(element.pins):
+                        pin.channel = counterpart(pin, index, slot).channel
                 elif element is not None:
                     element.pins[0].channel = slot.pins[0].channel
     return presence, channels_of
@@ -631,8 +652,8 @@ def place_row(row, index, left, incoming, below, wiring):
         for slot, element in zip(row.template, subrow):
             if element is not None:
                 element.x = slot.x
-                for pin, model in zip(element.pins, slot.pins):
-                    pin.stubs = list(model.stubs)
+                for index, pin in enumerate(element.pins):
+                    pin.stubs = list(counterpart(pin, index, slot).stubs)
     return cursor - gap, outgoing
 
 

@@ -73,7 +73,7 @@ The edges meet the 400 ps stretch rows at every corner. The phase margin misses 
 
 ## Layout
 
-`make layout` runs `layout/lvds_tx_layout.py`, which reads the schematic and the floorplan `layout/floorplan.toml`, generates each device with Magic's device generators, reads the generated geometry back and writes the Magic Tcl that draws and wires the whole block in batch. The GDS is written to `build/gds/lvds_tx.gds` and never committed. The top cell `lvds_tx` holds one sub-cell for each of the bias, reference, sink, common-mode loop, swing buffer, bridge and pre-driver, and the guard rings: a p+ ring on VSS round the bridge NMOS, the sink and the pre-driver NMOS, and an n+ ring on VDD in each of the two nwells. The sense resistors sit in one row, interleaved D P N N P P N N P D with shorted dummies at the ends. Every port and the inner net `rtop` is labelled in the top cell.
+`make layout` runs `layout/lvds_tx_layout.py`, which reads the schematic and the floorplan `layout/floorplan.toml`, generates each device with Magic's device generators, reads the generated geometry back and writes the Magic Tcl that draws and wires the whole block in batch. The GDS is written to `build/gds/lvds_tx.gds` and never committed. The top cell `lvds_tx` holds one sub-cell for each of the bias, reference, sink, common-mode loop, swing buffer, bridge and pre-driver, and the guard rings: a p+ ring on VSS round the bridge NMOS, the sink and the pre-driver NMOS, and an n+ ring on VDD in each of the two nwells. The sink diode MD stands in the middle of the sink array in the place of one four-finger piece of MS, so that its source lands on the same source stub as the pieces around it, and the displaced piece sits at the end of the bridge NMOS row. The sense resistors sit in one row, interleaved D P N N P P N N P D with shorted dummies at the ends. Every port and the inner net `rtop` is labelled in the top cell.
 
 ## CI
 
