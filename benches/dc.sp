@@ -10,8 +10,8 @@ rload outp outn 100
 cloadp outp 0 2p
 cloadn outn 0 2p
 .ic v(outp)={start_level*vdd} v(outn)={start_level*vdd}
-* with 200 ns steps the trapezoidal rule left the start from VDD 1.35 mV off at 10 us at sf,
-* 3.0 V, -40 C, and gear 0.07 mV, against 50 ns steps; gear at 200 ns costs 30% less than trap at 100 ns
+* gear, because with 200 ns steps the trapezoidal rule left a start from VDD 1.35 mV off its
+* level at sf, 3.0 V, -40 C, against 0.07 mV with gear; gear at 200 ns costs 30% less than trap at 100 ns
 .option method=gear
 .include $ROOT/benches/nodeset.inc
 * the nets that the start drives far from their settled levels, as the schematic has them at tt
@@ -28,12 +28,12 @@ foreach level 1 0
     alterparam din_level=$level
     alterparam start_level=$start
     reset
-    * a start from a rail slews the common-mode amplifier output over about 1.5 V, which takes up to 8 us
-    tran 200n 10u
-    meas tran vp avg v(outp) from=9.8u to=10u
-    meas tran vn avg v(outn) from=9.8u to=10u
-    meas tran vr avg v(xdut.rtop) from=9.8u to=10u
-    meas tran vv avg v(vref) from=9.8u to=10u
+    * the slowest start settles within 1 mV after about 3.5 us, and the settle row reads up to 6.8 us
+    tran 200n 7u
+    meas tran vp avg v(outp) from=6.8u to=7u
+    meas tran vn avg v(outn) from=6.8u to=7u
+    meas tran vr avg v(xdut.rtop) from=6.8u to=7u
+    meas tran vv avg v(vref) from=6.8u to=7u
     echo settled din $level start $start outp $&vp outn $&vn rtop $&vr vref $&vv
     let vod = v(outp) - v(outn)
     let vos = (v(outp) + v(outn)) / 2
