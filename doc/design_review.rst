@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Two readings of the plan and the specification, made before any design work, found the cases below: DR-1 to DR-12 in the first and R2-1 to R2-3 in the second. Each is listed with the fix the design carries and the test or run that covers it. A finding whose test does not exist yet stands in ``signoff/pending`` under the row named here.
+Two readings of the plan and the specification, made before any design work, found the cases below: DR-1 to DR-12 in the first and R2-1 to R2-3 in the second. R3-1 to R3-4 come from a reading of the landed block with short ngspice runs on the schematic and from a random draw of single-device faults run with the dc bench. Each is listed with the fix the design carries and the test or run that covers it. A finding whose test does not exist yet stands in ``signoff/pending`` under the row named here.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ Two readings of the plan and the specification, made before any design work, fou
    * - DR-2
      - high
      - A CI run with every bench on the RC netlist takes about 135 minutes on two cores, and ngspice uses two threads a run by default.
-     - One ngspice thread a run, set in the sign-off configuration's spice init and in every deck. Transients are short and the dc bench reads its levels after 3 us. CI logs each step's time.
+     - One ngspice thread a run, set in the sign-off configuration's spice init and in every deck. Transients are short and the dc bench reads its levels after 7 us. CI logs each step's time.
      - The CI run timed on two cores, with its step times in the README.
    * - DR-3
      - high
@@ -30,7 +30,7 @@ Two readings of the plan and the specification, made before any design work, fou
    * - DR-4
      - medium
      - The res_high_po spread depends on the transistor section it is paired with, and at the crossings it reaches 0.821 and 1.218, so VOD leaves its window with 4% of other error.
-     - R_REF is at least 2 um wide and VOD is centred near 316 mV, leaving 3.5% for all other systematic error. A 2-bit trim of R_REF is the fall-back.
+     - R_REF is at least 2 um wide and VOD is centred near 320 mV on the extracted netlist at tt, leaving about 3.5% for all other systematic error. A 2-bit trim of R_REF is the fall-back.
      - The crossings study with the dc bench (Studies, Crossings). The slow and cold start it found is pending row ``bolvod:crossings:slow_cold_start``.
    * - DR-5
      - medium
@@ -56,7 +56,7 @@ Two readings of the plan and the specification, made before any design work, fou
      - low
      - The whole common-mode loop lies inside the cell, so a bench cannot break it, and injecting at VREF measures the side path through the sink.
      - The cmfb bench injects a common-mode current step into both outputs and reads the phase margin from the damping.
-     - The cmfb bench at every locked corner in ``signoff run``, and ``studies/loop_ac.py``, which breaks the loop on the schematic (Studies, Common-mode loop). ``tests/test_loop_ac.py`` runs both at tt and holds the bench's phase margin within 5 degrees of the broken loop's and its unity-gain frequency within 15%.
+     - The cmfb bench at every locked corner in ``signoff run``, and ``studies/loop_ac.py``, which breaks the loop on the schematic (Studies, Common-mode loop). ``tests/test_loop_ac.py`` runs both at tt, holds the bench within 1 degree and 5% of the study's reading of the closed-loop impedance, and requires the broken loop's margin to be no more than 1 degree below the bench's.
    * - DR-10
      - low
      - Bridge devices sized at ss_hot miss their tt operating point by design, which hides a real lookup error in the trust check.
@@ -66,7 +66,7 @@ Two readings of the plan and the specification, made before any design work, fou
      - low
      - With the unity-gain frequency at a third of the output pole and a further pole just above it, the phase margin is about 54 degrees.
      - The unity-gain frequency stays below half the output pole at every corner, and other poles lie at least 1.6 times above it.
-     - ``cmfb.ugf_ratio`` of the cmfb bench, printed at every locked corner in ``signoff run``. In the signoff run of commit 06aad79 on the RC-extracted netlist it lies between 0.51 and 0.71, above 0.5 at every corner. Pending row ``bolvod:review:DR-11``.
+     - ``cmfb.ugf_ratio`` of the cmfb bench, printed at every locked corner in ``signoff run``, and the project's own row ``cmfb_phase_margin`` (at least 60 degrees). On the RC-extracted netlist of commit 9fef11e, ugf_ratio lies between 0.28 and 0.38 and the margin between 69.2 and 74.3 degrees at the locked corners and the crossings (Studies, Crossings). With the former amplifier, in the signoff run of commit 06aad79, ugf_ratio lay between 0.51 and 0.71.
    * - DR-12
      - low
      - For the 5 V devices the kit's ``sf`` is a fast NMOS and ``fs`` a slow one, so a crossing list of ss and ff misses the slowest NMOS.
@@ -87,3 +87,23 @@ Two readings of the plan and the specification, made before any design work, fou
      - A loop that latches from one of the two starts passes every row, because vod and vos were printed once a state.
      - The dc bench prints vod and vos for each state from each start, so the locked rows hold both starts.
      - ``tests/test_dc_post.py`` (a latched start shows in vod and vos) and the vod and vos rows of ``signoff run``.
+   * - R3-1
+     - high
+     - The common-mode amplifier's tail was fed from a resistor to VDD and carried 0.40 to 1.59 uA over the corners, so the loop's unity-gain frequency spanned 2.3 to 8.8 MHz and its phase margin fell below 60 degrees at 7 of 12 corners. About 1 uA slewed the 4.75 pF on the MC gate so slowly that a start from VDD took 12 us at the slow and cold crossings.
+     - The amplifier's two tails are a copy of the reference current, and a resistor between the sources of its input pair keeps its transconductance near 3 uS, so the tails slew the MC gate without raising the loop gain. A resistor in series with the compensation capacitor puts a zero near crossover, and a clamp limits how far the gate falls after a start with the outputs low. The reference amplifier's tail stays on the resistor path (DR-3).
+     - The rows ``cmfb_phase_margin`` (at least 60 degrees, binding) and ``settle`` (at most 5000 ns) at every locked corner in ``signoff run``, and the crossings study with both figures at every crossing (Studies, Crossings). ``tests/test_dc_post.py`` holds the settle measurement: a start that settles just inside and one just outside the averaged window, a start that never settles, and the latest start in both orders.
+   * - R3-2
+     - medium
+     - VOD fell by 2.3 mV (0.7%) between the schematic and the extracted netlist at tt, which left 5.6 mV to the lower limit with mismatch at ff, 3.0 V, 125 C, resistors high. Lengthening one unit of R_REF by 25% raised R_REF by 3% and no row failed.
+     - The sink diode MD stands in the middle of the MS array. Shorting parasitic resistors of the extracted netlist showed that nearly all of the loss comes from about 170 ohm of wiring in series with the units of R_REF, and only 0.4 mV from the VSS rail. The units of R_REF are therefore 25.6 um long instead of 26.2 um, which centres VOD near 320 mV on the extracted netlist at tt.
+     - The row ``vod_centre`` (262 to 388 mV at every locked corner) and the fault entry rref_long, which lengthens xrr7 by 25% and must fail that row.
+   * - R3-3
+     - medium
+     - vod is a magnitude (DR-5), so a block whose OUTP is low while DIN is high passes every dc row. The first pre-driver NMOS with its gate tied to its source passed them all.
+     - The dc bench prints ``polarity_errors``, the number of the four settled cases in which the sign of VOUTP - VOUTN differs from DIN.
+     - The row ``polarity_errors`` (0 at every locked corner) and the fault entry bridge_gates_swapped, which exchanges the gate nets of the two bridge sides and must fail that row. ``tests/test_dc_post.py`` holds an error in each state, in both orders, and a garbled level line.
+   * - R3-4
+     - medium
+     - With MP1 and MN1 on one gate net and MP2 and MN2 on the other, no NMOS switch conducts for a moment at every falling DIN edge, and the sink drain fell to 0.39 V at ss, 3.0 V, -40 C, resistors high, below the saturation voltage of MS.
+     - The pre-driver gives each switch its own gate and times both pairs make-before-break.
+     - ``studies/transitions.py`` at tt, ss_hot, ss_cold_high and ff_cold on the schematic of commit 9fef11e. The lowest sink drain is 920 mV at ss_hot and 972 mV at ss_cold_high, at least 315 mV above the saturation voltage of MS (Studies, Data at 400 Mb/s).

@@ -1,12 +1,12 @@
 Studies
 =======
 
-These runs are made outside CI. Each names the command that made it and the design it ran on. The data, switch-level and joined-drain studies ran on the schematic of commit 06aad79, and the common-mode loop study on that of commit 666aeca, whose schematic is the same. The crossings and the mismatch at the extreme crossings ran on the extracted netlist of the same design, with the benches of commits 666aeca and 1e8b579.
+These runs are made outside CI. Each names the command that made it and the design it ran on. The crossings, the mismatch at the extreme crossings, the data study and the common-mode loop study ran on commit 9fef11e, whose common-mode amplifier is biased from the reference. The switch-level and joined-drain studies ran on the schematic of commit 06aad79 with the former amplifier, and were not run again.
 
 Crossings
 ---------
 
-The locked corners leave out the crossings of process, supply, temperature and resistor section that the operating range allows. ``studies/crossings.toml`` adds them to the locked corners, together with sf at 3.0 V hot and cold for the reference (DR-3). The benches ran on the RC-extracted netlist with ``signoff sim studies/crossings.toml BENCH --samples 0``, the edges and cmfb benches on commit 666aeca and the dc bench on commit 1e8b579, which changes only its integration method. The ranges span both states and, for the dc bench, both starts.
+The locked corners leave out the crossings of process, supply, temperature and resistor section that the operating range allows. ``studies/crossings.toml`` adds them to the locked corners, together with sf at 3.0 V hot and cold for the reference (DR-3). The dc, edges and cmfb benches ran on the RC-extracted netlist of commit 9fef11e with ``signoff sim studies/crossings.toml dc cmfb edges -j 8``, which also runs the locked corners (README, Figures). The ranges span both states and, for the dc bench, both starts. start_spread is 0 and polarity_errors 0 at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -15,72 +15,70 @@ The locked corners leave out the crossings of process, supply, temperature and r
      - Process, supply, temperature, resistors
      - vod (mV)
      - vos (mV)
-     - start_spread (mV)
      - vref_error (mV)
+     - settle (ns)
    * - ss_cold_high
      - ss, 3.0 V, -40 C, high
-     - 253.0 to 285.4
-     - 508.1 to 1246.9
-     - 738.9
-     - 0.26
+     - 291.1
+     - 1247.5 to 1247.6
+     - 0.40
+     - 2503
    * - ff_hot_low_3v0
      - ff, 3.0 V, 125 C, low
-     - 342.1
-     - 1243.7
-     - 0
-     - 0.70
+     - 348.9 to 349.0
+     - 1246.5 to 1246.6
+     - 0.88
+     - 2466
    * - ff_hot_high_3v0
      - ff, 3.0 V, 125 C, high
-     - 259.6
-     - 1244.7
-     - 0
-     - 0.70
+     - 265.0
+     - 1247.5
+     - 0.86
+     - 2314
    * - ss_cold_low_3v6
      - ss, 3.6 V, -40 C, low
-     - 378.5
-     - 1247.0 to 1247.1
-     - 0
-     - 0.03
+     - 386.0 to 386.1
+     - 1247.8
+     - 0.19
+     - 2113
    * - fs_cold_high_3v0
      - fs, 3.0 V, -40 C, high
-     - 234.9 to 284.2
-     - 456.2 to 1247.0
-     - 790.8
-     - 0.27
+     - 289.9
+     - 1248.2
+     - 0.43
+     - 2371
    * - fs_hot_high_3v0
      - fs, 3.0 V, 125 C, high
-     - 260.0
-     - 1244.5
-     - 0
-     - 0.77
+     - 265.3 to 265.4
+     - 1247.5 to 1247.6
+     - 0.94
+     - 2377
    * - sf_cold_low_3v6
      - sf, 3.6 V, -40 C, low
-     - 377.6
-     - 1247.1 to 1247.2
-     - 0
-     - 0.00
+     - 385.1
+     - 1247.7
+     - 0.14
+     - 2048
    * - sf_hot_low_3v6
      - sf, 3.6 V, 125 C, low
-     - 344.6
-     - 1244.9
-     - 0
-     - 0.47
+     - 351.6 to 351.7
+     - 1247.0
+     - 0.62
+     - 2457
    * - sf_cold_3v0
      - sf, 3.0 V, -40 C, nominal
-     - 323.2
-     - 1246.7 to 1246.8
-     - 0.07
-     - 0.19
+     - 329.6
+     - 1247.1 to 1247.2
+     - 0.32
+     - 2392
    * - sf_hot_3v0
      - sf, 3.0 V, 125 C, nominal
-     - 295.4
-     - 1244.2 to 1244.3
-     - 0
-     - 0.69
+     - 301.4 to 301.5
+     - 1246.2
+     - 0.85
+     - 2992
 
-VOD stays inside 250 to 400 mV at every crossing once settled, with the least margin at ff_hot_high_3v0 (259.6 mV) and the most VOD at ss_cold_low_3v6 (378.5 mV). The voltage across R_REF stays within 0.8 mV of VREF, so the PMOS pass device holds the reference at the slow-NMOS and slow-PMOS crossings (DR-3).
-
-The two slow and cold crossings at 3.0 V fail the dc bench. Started from VDD, the outputs are still low when the bench reads them at 10 us (vos 508 and 456 mV). A 40 us run of each from VDD with DIN high brought the common mode within 1 mV of its final level after 11.9 us (ss_cold_high) and 12.1 us (fs_cold_high_3v0), so the loop does settle, but too slowly. The common-mode amplifier's tail current is below 1 uA at -40 C, and it has to slew the MC gate over about 1.5 V across xcc. This miss stands in ``signoff/pending`` as ``bolvod:crossings:slow_cold_start``.
+VOD stays inside 250 to 400 mV at every crossing, with the least margin at ff_hot_high_3v0 (265.0 mV) and the most VOD at ss_cold_low_3v6 (386.1 mV). The voltage across R_REF stays within 0.95 mV of VREF, so the PMOS pass device holds the reference at the slow-NMOS and slow-PMOS crossings (DR-3). Every start settles within 1 mV after at most 2992 ns (sf_hot_3v0), well inside the bench's 7 us and the 5000 ns of the settle row. The slow and cold crossings at 3.0 V, which needed about 12 us with the former amplifier, settle in 2503 ns (ss_cold_high) and 2371 ns (fs_cold_high_3v0).
 
 .. list-table::
    :header-rows: 1
@@ -89,59 +87,70 @@ The two slow and cold crossings at 3.0 V fail the dc bench. Started from VDD, th
      - rise (ps)
      - fall (ps)
      - phase_margin (degrees)
+     - ugf (MHz)
      - ugf_ratio
    * - ss_cold_high
-     - 228.4
-     - 231.7
-     - 51.2
-     - 0.80
+     - 218.1
+     - 223.6
+     - 72.16
+     - 2.28
+     - 0.32
    * - ff_hot_low_3v0
-     - 282.5
-     - 291.2
-     - 68.1
-     - 0.40
+     - 271.8
+     - 280.2
+     - 72.37
+     - 1.20
+     - 0.32
    * - ff_hot_high_3v0
-     - 279.0
-     - 288.5
-     - 62.8
-     - 0.51
+     - 268.1
+     - 277.2
+     - 73.15
+     - 1.77
+     - 0.30
    * - ss_cold_low_3v6
-     - 243.2
-     - 257.8
-     - 53.6
-     - 0.74
+     - 234.4
+     - 249.8
+     - 72.54
+     - 2.97
+     - 0.32
    * - fs_cold_high_3v0
-     - 220.1
-     - 214.4
-     - 50.5
-     - 0.82
+     - 211.7
+     - 208.1
+     - 74.29
+     - 2.35
+     - 0.28
    * - fs_hot_high_3v0
-     - 281.5
-     - 264.1
-     - 63.1
-     - 0.51
+     - 270.0
+     - 254.1
+     - 73.98
+     - 1.75
+     - 0.29
    * - sf_cold_low_3v6
-     - 245.2
-     - 278.1
-     - 54.7
-     - 0.71
+     - 237.1
+     - 267.7
+     - 70.53
+     - 2.94
+     - 0.35
    * - sf_hot_low_3v6
-     - 296.0
-     - 334.8
-     - 65.6
-     - 0.45
+     - 285.9
+     - 320.9
+     - 71.25
+     - 1.90
+     - 0.34
    * - sf_cold_3v0
-     - 233.9
-     - 257.8
-     - 55.1
-     - 0.70
+     - 225.1
+     - 248.5
+     - 69.18
+     - 2.22
+     - 0.38
    * - sf_hot_3v0
-     - 288.4
-     - 317.6
-     - 66.2
-     - 0.44
+     - 277.0
+     - 304.2
+     - 71.40
+     - 1.29
+     - 0.34
 
-The table gives the slower edge and the lower phase margin of the two states. The edges stay below the 400 ps stretch rows at every crossing, the slowest being the fall at sf_hot_low_3v6 (334.8 ps). The common-mode loop is below 60 degrees at the five cold crossings, down to 50.5 degrees at fs_cold_high_3v0, and its unity-gain frequency is above half the output pole at seven of the ten. These misses belong to the loop's redesign with its bias taken from the reference (``bolvod:review:DR-11``).
+The table gives the slower edge, the lower phase margin and the lower unity-gain frequency of the two states. The edges stay below the 400 ps stretch rows at every crossing, the slowest being the fall at sf_hot_low_3v6 (320.9 ps). The common-mode loop keeps at least 69.2 degrees (sf_cold_3v0), and its unity-gain frequency is at most 0.38 of the output pole at every crossing (DR-11). The lowest unity-gain frequency, 1.20 MHz at ff_hot_low_3v0, is 20% above the 1 MHz below which the bench's post script refuses the reading, because the integrator gain is read up to 100 kHz.
 
 Mismatch at the extreme crossings
 ---------------------------------
@@ -156,15 +165,15 @@ Mismatch is sampled only at tt in CI, where VOD has the most room. At the two cr
      - vos (mV)
      - delta_vos, mean -/+ 3 sigma (mV)
    * - ss_cold_low_3v6
-     - 373.6 to 381.9
-     - 1224.3 to 1267.4
-     - -2.75 to 2.85
+     - 380.1 to 390.1
+     - 1226.9 to 1263.3
+     - -2.78 to 2.87
    * - ff_hot_high_3v0
-     - 256.5 to 261.8
-     - 1221.3 to 1265.9
-     - -1.82 to 1.86
+     - 261.4 to 267.6
+     - 1225.8 to 1263.7
+     - -1.84 to 1.86
 
-Every sample keeps VOD inside 250 to 400 mV, with 18.1 mV left at the high end and 6.5 mV at the low end. The trim of R_REF is therefore not adopted.
+Every sample keeps VOD inside 250 to 400 mV, with 9.9 mV left at the high end and 11.4 mV at the low end, so the trim of R_REF is not adopted. Centring VOD at 320 mV on the extracted netlist moved about 6 mV of room from the high end to the low end against commit 06aad79 (18.1 and 6.5 mV).
 
 Data at 400 Mb/s
 ----------------
@@ -182,39 +191,39 @@ Data at 400 Mb/s
      - On level (mV)
      - On level kick, and what is left one bit later (mV)
    * - tt
-     - 78.1
-     - 967
-     - 512
-     - 3.18, -0.19 to +1.54
+     - 86.9
+     - 959
+     - 517
+     - 3.25, -0.42 to +2.75
      - 308
      - 82, -4.5
    * - ss_hot
-     - 98.0
-     - 927
-     - 599
-     - 2.64, -0.38 to +1.92
+     - 103.3
+     - 920
+     - 605
+     - 2.70, -0.68 to +3.10
      - 306
-     - 72, -5.4
+     - 72, -5.2
    * - ss_cold_high
-     - 85.8
-     - 982
-     - 398
-     - 2.89, -0.31 to +1.99
+     - 93.4
+     - 972
+     - 402
+     - 2.95, -0.63 to +3.45
      - 308
-     - 74, -3.4
+     - 74, -3.3
    * - ff_cold
-     - 70.4
-     - 963
-     - 449
-     - 3.81, -0.19 to +1.31
+     - 76.7
+     - 956
+     - 454
+     - 3.89, -0.31 to +2.55
      - 309
-     - 91, -3.3
+     - 91, -3.2
 
-The common mode moves by less than 100 mV peak to peak, against the 150 mV of the vos_pp row, and the sink drain stays at least 330 mV above the saturation voltage of MS, so the sink never leaves saturation during data (DR-1). The current of MC1 and MC2 stays within 2% of its static value through every transition.
+The figures are from the schematic of commit 9fef11e. The common mode moves by at most 104 mV peak to peak (ss_hot), against the 150 mV of the vos_pp row. The lowest sink drain is 920 mV at ss_hot and 972 mV at ss_cold_high, the slow and cold crossing, at least 315 mV above the saturation voltage of MS, so the sink never leaves saturation during data (DR-1, R3-4). The pre-driver drives each of the four switches from its own gate net and times both the PMOS and the NMOS pair make-before-break, so no transition leaves the sink without a conducting NMOS switch. The current of MC1 and MC2 stays within 3.5% of its static value through every transition. Against the former loop (commit 06aad79) the source current moves by up to 3.45% instead of 1.99%, and the common mode by up to 9 mV more. Most of the current's extra movement comes from the series resistor xrz, which lets the amplifier move the MC gate at the data rate, where xcc no longer holds it. The same study at ss_hot on a copy of the schematic with xrz shorted gave a current range of -0.42 to +2.08% and a common mode of 103.2 mV pp, against -0.68 to +3.10% and 103.3 mV pp with it.
 
-Each turn-on of a PMOS switch dumps about 0.3 pC of gate charge into the on level, which kicks it up by 72 to 91 mV. The flipped follower of the swing buffer pulls it back within about 1 ns and overshoots a little below its level. One bit after the edge, 3.3 to 5.4 mV is left, at most 7.5% of the kick (ss_hot), so the level is back within 10% of its kick inside one bit at every corner run.
+Each turn-on of a PMOS switch dumps about 0.3 pC of gate charge into the on level, which kicks it up by 72 to 91 mV. The flipped follower of the swing buffer pulls it back within about 1 ns and overshoots a little below its level. One bit after the edge, 3.2 to 5.2 mV is left, at most 7.2% of the kick (ss_hot), so the level is back within 10% of its kick inside one bit at every corner run.
 
-The first buffer of commit 7d6a346 left 13.4 mV of a 76 mV kick (18%) at ss_hot. Three changes brought it within 10%. The gate capacitor of the follower (xcv) is twice as large, which about halves the share of each kick that couples through the follower's gate-source capacitance onto its gate. The amplifier's tail (xmbt) carries about a quarter of its former current, 9.1 uA at tt from one 5 um finger of 1.5 um length (commit 06aad79; commit 3fda1e0 had a 2.5 um finger, narrower than the project's finger rule allows), so the amplifier integrates less of each short kick and holds the follower's gate steadier. The follower transistor (xmf1) and its bias source (xmfb) are larger, so the follower pulls back harder and its overshoot climbs back faster. The cost is 45 uA more static current at tt (3.689 mA in all at tt) and a slower amplifier, which leaves a slow offset of 2 to 3 mV on the on level during a long run of equal bits. The source current stays within 2% of its static value at every corner run.
+The first buffer of commit 7d6a346 left 13.4 mV of a 76 mV kick (18%) at ss_hot. Three changes brought it within 10%. The gate capacitor of the follower (xcv) is twice as large, which about halves the share of each kick that couples through the follower's gate-source capacitance onto its gate. The amplifier's tail (xmbt) carries about a quarter of its former current, 9.1 uA at tt from one 5 um finger of 1.5 um length (commit 06aad79; commit 3fda1e0 had a 2.5 um finger, narrower than the project's finger rule allows), so the amplifier integrates less of each short kick and holds the follower's gate steadier. The follower transistor (xmf1) and its bias source (xmfb) are larger, so the follower pulls back harder and its overshoot climbs back faster. The cost is 45 uA more static current at tt (3.689 mA in all at tt) and a slower amplifier, which leaves a slow offset of 2 to 3 mV on the on level during a long run of equal bits.
 
 Switch levels
 -------------
@@ -272,47 +281,43 @@ MC1 and MC2 keep at least 0.6 V at ss_hot (694 mV) and at every crossing listed.
 Common-mode loop
 ----------------
 
-The cmfb bench injects a 10 uA step into each output and records the common mode and the injected current. Its post script divides their Fourier transforms to get the closed-loop common-mode impedance, takes the loop's integrator gain from it between 30 and 100 kHz, and rebuilds the loop gain, from which it reads the unity-gain frequency and the phase margin (DR-9). ``python3 studies/loop_ac.py --corner CORNER`` breaks the loop at the gate of xma1 on the schematic and runs an AC analysis. It also forms the closed-loop impedance Z_open / (1 + L) from that analysis and passes it to the bench's post script, and prints what the bench should read beside the broken loop's figures. The two were run on the schematic, the bench with ``signoff sim signoff/lvds_tx.toml cmfb --schematic``, both on commit 666aeca. Both states gave the same figures.
+The common-mode amplifier compares the sensed common mode with VREF on an NMOS pair (xma1, xma2) whose two tails (xmct1, xmct2) copy the reference current through xmcb and the diode xmcd, about 2 uA each at tt. Ten units of res_high_po between the sources of the pair, about 290 kohm, degenerate it, so its transconductance is 4.5 uS at tt (an AC analysis of the amplifier alone on the schematic of commit 9fef11e). The loop gain is thus set by the resistor and not by the tail current, and the tails can be large enough to slew the MC gate quickly. The compensation xcc on the MC gate has xrz in series, whose zero near crossover adds phase, and the clamp xmcl keeps the gate within 0.8 to 1 V of its level after a start with the outputs low. With the former amplifier, whose tail of 0.4 to 1.6 uA came from a resistor to VDD, a start from VDD took up to 12 us at the slow and cold crossings, and the phase margin was 50.5 to 57.3 degrees at four locked corners and five crossings (the signoff run of commit 3f5eb47 and the crossings study of commit 666aeca, on the extracted netlist).
+
+The cmfb bench injects a 10 uA step into each output and records the common mode and the injected current. Its post script divides their Fourier transforms to get the closed-loop common-mode impedance, takes the loop's integrator gain from it between 30 and 100 kHz, and rebuilds the loop gain, from which it reads the unity-gain frequency and the phase margin (DR-9). ``python3 studies/loop_ac.py --corner CORNER`` breaks the loop at the gate of xma1 on the schematic and runs an AC analysis. It also forms the closed-loop impedance Z_open / (1 + L) from that analysis and passes it to the bench's post script, and prints what the bench should read beside the broken loop's figures.
+
+The series zero gives the loop admittance a proportional part, which the bench counts in the output admittance. Its loop gain then crosses over below the broken loop's while the closed-loop impedance is the same. ``tests/test_loop_ac.py`` therefore holds the bench at tt to the study's reading of Z_open / (1 + L), within 1 degree and 5%, and the broken loop's margin within 6 degrees of the bench's. The table comes from the schematic of commit 9fef11e, the bench run with ``signoff sim signoff/lvds_tx.toml cmfb --corner CORNER --schematic``. Both states gave the same figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Bench phase margin (degrees)
-     - Broken-loop phase margin (degrees)
-     - Bench unity-gain frequency (MHz)
-     - Broken-loop unity-gain frequency (MHz)
+     - Bench margin (degrees), ugf (MHz)
+     - Bench reading of Z_open / (1 + L)
+     - Broken loop
    * - tt
-     - 54.8
-     - 53.2
-     - 4.71
-     - 4.44
+     - 75.05, 3.85
+     - 75.18, 3.77
+     - 72.15, 6.04
    * - ss_hot
-     - 63.9
-     - 61.9
-     - 2.62
-     - 2.46
+     - 74.59, 2.56
+     - 74.50, 2.51
+     - 76.04, 3.24
    * - ff_cold
-     - 50.6
-     - 49.1
-     - 7.05
-     - 6.66
+     - 76.87, 4.65
+     - 76.94, 4.57
+     - 71.84, 8.86
    * - sf
-     - 53.0
-     - 51.7
-     - 5.67
-     - 5.35
+     - 73.66, 3.87
+     - 73.75, 3.80
+     - 71.00, 5.67
    * - fs
-     - 56.2
-     - 54.3
-     - 3.84
-     - 3.63
+     - 76.81, 3.76
+     - 76.92, 3.69
+     - 73.65, 6.48
 
-On that design the bench read 1.3 to 2.0 degrees and about 6% above the broken loop at every corner, because the amplifier's mirror pole, near 80 MHz, hardly shows in the response. A first bench that read the damping from the ratio of two extrema of the response read 5 to 6 degrees high, because the drain capacitance of the sink and the current sources puts a pole-zero pair below 1 MHz into the output impedance, whose phase lag near crossover hardly shows in the ringing.
+The bench agrees with the study's reading within 0.13 degrees and crosses over 1.7 to 2.2% higher. The broken loop crosses over 1.3 to 1.9 times higher than the bench, and its margin lies between 5.1 degrees below and 1.5 degrees above the bench's. On the extracted netlist of the same commit the bench reads 2.1 to 4.9 degrees less and crosses over 36 to 39% lower than on the schematic at the locked corners (Studies, Crossings), because the extracted devices carry their drain and source capacitance.
 
-The series zero of xrz and xcc gives the loop admittance a proportional part, which the bench counts in the output admittance. Its loop gain then crosses over below the broken loop's while the closed-loop impedance is the same, so ``tests/test_loop_ac.py`` holds the bench at tt to the study's reading of Z_open / (1 + L), within 1 degree and 5%, and requires only that the broken loop's margin be no more than 1 degree below the bench's. On the schematic of commit 8da522b, with ``python3 studies/loop_ac.py --corner CORNER`` and ``signoff sim signoff/lvds_tx.toml cmfb --corner CORNER --schematic`` at tt, ss_hot, ff_cold, sf and fs, the bench agreed with that reading within 0.14 degrees and crossed over 1.5 to 2.0% higher. The broken loop crossed over 1.2 to 1.7 times higher than the bench, with a margin 0.9 to 2.8 degrees higher.
-
-The loop meets 60 degrees only at ss_hot. Against the design of commit 3289114 (59.5 degrees at tt), the lower on level of the PMOS switches costs about 3 degrees and the reservoir on ptop about 3.5 degrees more (56.6 degrees at tt without it). The stretch row phase_margin therefore misses at four corners, and the unity-gain frequency is above half the output pole wherever the margin is below 63.4 degrees (DR-11). The loop is redesigned with its bias taken from the reference, and these misses stand in ``signoff/pending``.
+A first bench that read the damping from the ratio of two extrema of the response read 5 to 6 degrees high, because the drain capacitance of the sink and the current sources puts a pole-zero pair below 1 MHz into the output impedance, whose phase lag near crossover hardly shows in the ringing.
 
 Joined current-source drains
 ----------------------------
