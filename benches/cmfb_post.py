@@ -10,8 +10,9 @@ capacitance of the outputs at crossover, so ugf_ratio is the ratio of the imagin
 the real part of Y there.
 
 The zero of xrz and xcc gives the loop admittance a proportional part, which this reading
-counts in Y. The loop broken at the amplifier then crosses over 1.2 to 1.7 times higher
-than L, with a margin 0.9 to 2.8 degrees higher, for the same closed-loop impedance.
+counts in Y. On the schematic of commit 9fef11e the loop broken at the amplifier crosses
+over 1.3 to 1.9 times higher than L at the locked corners, with a margin between 5.1
+degrees below and 1.5 degrees above, for the same closed-loop impedance.
 studies/loop_ac.py passes the impedance of its AC analysis to impedance_figures to give
 the figures this bench should read.
 
@@ -27,6 +28,10 @@ import os
 import pathlib
 import re
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+from wrdata import ColumnError, read_columns  # noqa: E402
 
 LINE = re.compile(r"^response din (?P<din>[01]) file (?P<file>\S+)\s*$")
 STATES = {"1": "high", "0": "low"}
@@ -63,33 +68,9 @@ def read_files(text, folder):
 
 def read_response(path):
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    # a generated case file may open with comment lines
-    while lines and lines[0].startswith("#"):
-        lines = lines[1:]
-    if not lines or lines[0].split() != COLUMNS:
-        raise BenchError(f"{path} does not start with the columns {' '.join(COLUMNS)}")
-    times, levels, drives = [], [], []
-    for line in lines[1:]:
-        words = line.split()
-        if not words:
-            continue
-        try:
-            time, level, drive = (float(word) for word in words)
-        except ValueError:
-            raise BenchError(f"unreadable line in {path}: {line!r}") from None
-        if not all(math.isfinite(value) for value in (time, level, drive)):
-            raise BenchError(f"not a number in {path}: {line!r}")
-        if times and time < times[-1]:
-            raise BenchError(f"time runs backwards in {path} at {time:g} s")
-        times.append(time)
-        levels.append(level)
-        drives.append(drive)
-    if len(times) < 100:
-        raise BenchError(f"only {len(times)} points in {path}")
-    return times, levels, drives
+        return read_columns(path, COLUMNS, 100)
+    except ColumnError as error:
+        raise BenchError(str(error)) from None
 
 
 def check_response(times, levels, drives):

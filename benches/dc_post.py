@@ -11,6 +11,10 @@ import pathlib
 import re
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+from wrdata import ColumnError, read_columns  # noqa: E402
+
 LINE = re.compile(
     r"^settled din (?P<din>[01]) start (?P<start>[01])"
     r" outp (?P<outp>\S+) outn (?P<outn>\S+) rtop (?P<rtop>\S+) vref (?P<vref>\S+)\s*$"
@@ -87,32 +91,9 @@ def read_files(text, folder):
 
 def read_waveform(path):
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    # a generated case file may open with comment lines
-    while lines and lines[0].startswith("#"):
-        lines = lines[1:]
-    if not lines or lines[0].split() != COLUMNS:
-        raise BenchError(f"{path} does not start with the columns {' '.join(COLUMNS)}")
-    times, vods, voss = [], [], []
-    for line in lines[1:]:
-        words = line.split()
-        if not words:
-            continue
-        try:
-            time, vod, vos = (float(word) for word in words)
-        except ValueError:
-            raise BenchError(f"unreadable line in {path}: {line!r}") from None
-        if not all(math.isfinite(value) for value in (time, vod, vos)):
-            raise BenchError(f"not a number in {path}: {line!r}")
-        if times and time < times[-1]:
-            raise BenchError(f"time runs backwards in {path} at {time:g} s")
-        times.append(time)
-        vods.append(vod)
-        voss.append(vos)
-    if len(times) < FEWEST_POINTS:
-        raise BenchError(f"only {len(times)} points in {path}")
+        times, vods, voss = read_columns(path, COLUMNS, FEWEST_POINTS)
+    except ColumnError as error:
+        raise BenchError(str(error)) from None
     if times[-1] - times[0] <= AVERAGED:
         raise BenchError(f"{path} is shorter than the averaging interval")
     return times, vods, voss

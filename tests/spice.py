@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import pathlib
 import re
@@ -68,3 +69,11 @@ def run_bench(bench, corner, workdir, netlist=NETLIST):
     if result.returncode != 0 or re.search(r"^Error|Fatal", output, re.M):
         raise RuntimeError(f"ngspice failed on {bench}:\n{output[-2000:]}")
     return output
+
+
+def load_module(name, path):
+    """A bench post script or study, imported from its file."""
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import pathlib
 import shutil
@@ -7,20 +6,14 @@ import sys
 
 import pytest
 
+from spice import load_module
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "cmfb"
 POST = ROOT / "benches" / "cmfb_post.py"
 
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-cmfb_post = load("cmfb_post", POST)
-make_cases = load("make_cases", CASES / "make_cases.py")
+cmfb_post = load_module("cmfb_post", POST)
+make_cases = load_module("make_cases", CASES / "make_cases.py")
 
 
 def run_file(path):

@@ -1,4 +1,3 @@
-import importlib.util
 import pathlib
 import shutil
 import subprocess
@@ -6,20 +5,14 @@ import sys
 
 import pytest
 
+from spice import load_module
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "dc"
 POST = ROOT / "benches" / "dc_post.py"
 
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-dc_post = load("dc_post", POST)
-make_cases = load("make_cases", CASES / "make_cases.py")
+dc_post = load_module("dc_post", POST)
+make_cases = load_module("make_cases", CASES / "make_cases.py")
 
 
 def levels_case(tmp_path, levels):
