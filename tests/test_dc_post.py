@@ -38,7 +38,7 @@ def copied(name, tmp_path):
 
 def run_edited_log(tmp_path, edit, name="tt"):
     folder = copied(name, tmp_path)
-    log = folder / "run.log"
+    log = folder / "run.txt"
     log.write_text(edit(log.read_text()))
     return run_file(log)
 
@@ -58,7 +58,7 @@ def assert_fails(result, message):
 
 
 def test_levels_at_tt():
-    result = run_file(CASES / "tt" / "run.log")
+    result = run_file(CASES / "tt" / "run.txt")
     assert result.returncode == 0, result.stderr
     rows = values(result.stdout)
     assert rows["vod"] == pytest.approx([315.99] * 4)
@@ -120,25 +120,25 @@ def test_vref_error_keeps_the_largest_magnitude_and_its_sign(tmp_path, order):
 
 @pytest.mark.parametrize("name, latest", [("vdd_last", 6200), ("zero_last", 5600)])
 def test_settle_is_the_latest_case(name, latest):
-    result = run_file(CASES / name / "run.log")
+    result = run_file(CASES / name / "run.txt")
     assert result.returncode == 0, result.stderr
     assert values(result.stdout)["settle"] == pytest.approx([latest], abs=0.01)
 
 
 def test_settle_just_inside_the_averaging_interval():
     # the tail of the ramp inside the last 200 ns lifts the settled level by 6 uV
-    result = run_file(CASES / "inside_window" / "run.log")
+    result = run_file(CASES / "inside_window" / "run.txt")
     assert result.returncode == 0, result.stderr
     assert values(result.stdout)["settle"] == pytest.approx([9795], abs=0.1)
 
 
 def test_settle_just_outside_the_averaging_interval_fails():
-    result = run_file(CASES / "outside_window" / "run.log")
+    result = run_file(CASES / "outside_window" / "run.txt")
     assert_fails(result, "din low start VDD: not settled")
 
 
 def test_start_that_never_settles_fails():
-    result = run_file(CASES / "never_settles" / "run.log")
+    result = run_file(CASES / "never_settles" / "run.txt")
     assert_fails(result, "din high start VDD: not settled")
 
 
@@ -212,7 +212,7 @@ def test_state_printed_twice_fails(tmp_path):
 def test_missing_waveform_file_fails(tmp_path):
     folder = copied("tt", tmp_path)
     (folder / "dc_din0_start1").unlink()
-    assert_fails(run_file(folder / "run.log"), "din low start VDD: cannot read")
+    assert_fails(run_file(folder / "run.txt"), "din low start VDD: cannot read")
 
 
 def test_garbled_waveform_line_fails(tmp_path):
@@ -221,7 +221,7 @@ def test_garbled_waveform_line_fails(tmp_path):
     lines = path.read_text().splitlines()
     lines[40] = lines[40].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
-    assert_fails(run_file(folder / "run.log"), "din high start 0 V: unreadable line")
+    assert_fails(run_file(folder / "run.txt"), "din high start 0 V: unreadable line")
 
 
 def test_waveform_with_other_columns_fails(tmp_path):
@@ -229,7 +229,7 @@ def test_waveform_with_other_columns_fails(tmp_path):
     path = folder / "dc_din1_start0"
     lines = path.read_text().splitlines()
     path.write_text("\n".join([" time v(outp) v(outn)"] + lines[1:]) + "\n")
-    assert_fails(run_file(folder / "run.log"), "columns")
+    assert_fails(run_file(folder / "run.txt"), "columns")
 
 
 def test_truncated_waveform_fails(tmp_path):
@@ -238,7 +238,7 @@ def test_truncated_waveform_fails(tmp_path):
     path = folder / "dc_din1_start1"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:40]) + "\n")
-    assert_fails(run_file(folder / "run.log"), "din high start VDD: not settled")
+    assert_fails(run_file(folder / "run.txt"), "din high start VDD: not settled")
 
 
 def test_file_named_twice_fails(tmp_path):
