@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Two readings of the plan and the specification, made before any design work, found the cases below: DR-1 to DR-12 in the first and R2-1 to R2-3 in the second. R3-1 to R3-4 come from a reading of the landed block with short ngspice runs on the schematic and from a random draw of single-device faults run with the dc bench. Each is listed with the fix the design carries and the test or run that covers it. A finding whose test does not exist yet stands in ``signoff/pending`` under the row named here.
+Two readings of the plan and the specification, made before any design work, found the cases below: DR-1 to DR-12 in the first and R2-1 to R2-3 in the second. R3-1 to R3-4 come from a reading of the landed block with short ngspice runs on the schematic and from a random draw of single-device faults run with the dc bench. R4-1 to R4-4 come from a paper review of the common-mode amplifier of R3-1 against the specification, by a reader who saw only the plan of that change and the specification. Each is listed with the fix the design carries and the test or run that covers it. A finding whose test does not exist yet stands in ``signoff/pending`` under the row named here.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,25 @@ Two readings of the plan and the specification, made before any design work, fou
      - With MP1 and MN1 on one gate net and MP2 and MN2 on the other, no NMOS switch conducts for a moment at every falling DIN edge, and the sink drain fell to 0.39 V at ss, 3.0 V, -40 C, resistors high, below the saturation voltage of MS.
      - The pre-driver gives each switch its own gate and times both pairs make-before-break.
      - ``studies/transitions.py`` at tt, ss_hot, ss_cold_high and ff_cold on the schematic of commit 9fef11e. The lowest sink drain is 920 mV at ss_hot and 972 mV at ss_cold_high, at least 315 mV above the saturation voltage of MS (Studies, Data at 400 Mb/s).
+   * - R4-1
+     - high
+     - The cmfb bench reads the loop as an integrator in parallel with the output admittance, so above the series zero it cannot see the gain margin, a second crossover or poles far above crossover.
+     - ``studies/loop_ac.py`` breaks the loop on the schematic and prints the gain margin and the largest loop gain above twice the crossover beside the phase margin. The extracted netlist cannot be broken, because ``signoff`` renumbers its devices.
+     - ``studies/loop_ac.py`` at every locked corner and crossing on the schematic of commit 9fef11e: phase margin 70.7 to 77.1 degrees, gain margin 13.0 to 25.6 dB, and at most 0.56 of loop gain above twice the crossover, so there is no second crossover (Studies, Common-mode loop). ``tests/test_loop_ac.py`` holds the gain margin of a third-order loop, one just below 0 dB and the largest of two shelves in both orders.
+   * - R4-2
+     - high
+     - Above the zero the compensation capacitor sits behind xrz, so the data edges move the MC gate and the source current, and no bench with data at speed exists yet.
+     - Not changed. The eye400 bench waits for the PRBS7 source.
+     - ``studies/transitions.py`` at ss_hot on the schematic of commit 9fef11e, with and without xrz: the source current moves by -0.68 to +3.10% with it and -0.42 to +2.08% without, and the common mode by 103.3 and 103.2 mV pp (Studies, Data at 400 Mb/s). Pending row ``bolvod:review:DR-1``.
+   * - R4-3
+     - high
+     - Every bench starts with the biases settled, so a power-up from 0 V, in which ``pbias`` rises with VDD before the reference current flows and the clamp may act on the MC gate, is never run.
+     - None needed so far: every power-up run settles at the levels of the dc bench.
+     - ``python3 studies/powerup.py CORNER`` ramps VDD, with DIN tied to it, in 1 us and in 100 us with VREF rising alongside, and in 1 us with VREF 5 us later. At tt, ss_hot, ff_cold, ss_cold_high, ff_hot_low_3v0, sf_cold_low_3v6 and fs_cold_high_3v0 on the schematic of commit 9fef11e, every case settles within 1 mV of the dc bench's levels at most 4.54 us after the last ramp (Studies, Power-up). ``tests/test_powerup.py`` holds its settle measurement.
+   * - R4-4
+     - medium
+     - At ss and -40 C the tails of the amplifier have the least headroom, and mismatch was sampled only at tt and at the two crossings that set VOD's extremes.
+     - Not changed.
+     - 40 mismatch samples at ss_cold_high on the extracted netlist of commit 9fef11e: vos 1223.7 to 1265.5 mV, against 1226.0 to 1263.7 mV at tt, and settle 2482 to 2531 ns (Studies, Mismatch at the extreme crossings), beside the dc and cmfb benches at that crossing (Studies, Crossings).
+
+The same review raised lower findings that need no change. The clamp may act on the MC gate while ``pbias`` rises with VDD, which the power-up runs of R4-3 cover. A start from 0 V overdrives the current sources until the amplifier slews back, which the settle row bounds in time. The amplifier's transconductance follows the resistor corner, which the crossings with resistors high and low cover. The clamp's leakage into the MC gate shifts VOS by about 0.2 mV per nA, and the copy of the reference current into the tails has another length than the pass device, which sets only the size of the tail current.

@@ -155,7 +155,7 @@ The table gives the slower edge, the lower phase margin and the lower unity-gain
 Mismatch at the extreme crossings
 ---------------------------------
 
-Mismatch is sampled only at tt in CI, where VOD has the most room. At the two crossings that put VOD nearest its limits, 40 mismatch samples of the extracted netlist ran with ``signoff sim studies/crossings.toml dc --corner CORNER --samples 40``.
+Mismatch is sampled only at tt in CI, where VOD has the most room. At the two crossings that put VOD nearest its limits, and at ss_cold_high, 40 mismatch samples of the extracted netlist of commit 9fef11e ran with ``signoff sim studies/crossings.toml dc --corner CORNER --samples 40``.
 
 .. list-table::
    :header-rows: 1
@@ -172,8 +172,12 @@ Mismatch is sampled only at tt in CI, where VOD has the most room. At the two cr
      - 261.4 to 267.6
      - 1225.8 to 1263.7
      - -1.84 to 1.86
+   * - ss_cold_high
+     - 286.0 to 294.7
+     - 1223.7 to 1265.5
+     - -2.09 to 2.12
 
-Every sample keeps VOD inside 250 to 400 mV, with 9.9 mV left at the high end and 11.4 mV at the low end, so the trim of R_REF is not adopted. Centring VOD at 320 mV on the extracted netlist moved about 6 mV of room from the high end to the low end against commit 06aad79 (18.1 and 6.5 mV).
+ss_cold_high is sampled for the tails of the common-mode amplifier, which have the least headroom there (R4-4). Its 40 samples settle after 2482 to 2531 ns, and their vos spreads over 41.8 mV against 37.7 mV at tt (README, Figures). Every sample keeps VOD inside 250 to 400 mV, with 9.9 mV left at the high end and 11.4 mV at the low end, so the trim of R_REF is not adopted. Centring VOD at 320 mV on the extracted netlist moved about 6 mV of room from the high end to the low end against commit 06aad79 (18.1 and 6.5 mV).
 
 Data at 400 Mb/s
 ----------------
@@ -317,7 +321,138 @@ The series zero gives the loop admittance a proportional part, which the bench c
 
 The bench agrees with the study's reading within 0.13 degrees and crosses over 1.7 to 2.2% higher. The broken loop crosses over 1.3 to 1.9 times higher than the bench, and its margin lies between 5.1 degrees below and 1.5 degrees above the bench's. On the extracted netlist of the same commit the bench reads 2.1 to 4.9 degrees less and crosses over 36 to 39% lower than on the schematic at the locked corners (Studies, Crossings), because the extracted devices carry their drain and source capacitance.
 
+The broken loop also gives the gain margin, where its phase passes -180 degrees, and the largest loop gain above twice the crossover, which would reach 1 at a second crossover. The table gives them at every locked corner and crossing, from the schematic of commit 9fef11e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Broken-loop ugf (MHz)
+     - Phase margin (degrees)
+     - Gain margin (dB)
+     - Largest loop gain above twice the ugf
+   * - tt
+     - 6.04
+     - 72.15
+     - 15.99
+     - 0.504
+   * - ss_hot
+     - 3.24
+     - 76.04
+     - 18.73
+     - 0.531
+   * - ff_cold
+     - 8.86
+     - 71.84
+     - 15.36
+     - 0.499
+   * - sf
+     - 5.67
+     - 71.00
+     - 16.68
+     - 0.517
+   * - fs
+     - 6.47
+     - 73.65
+     - 15.36
+     - 0.520
+   * - ss_cold_high
+     - 7.88
+     - 72.92
+     - 13.83
+     - 0.518
+   * - ff_hot_low_3v0
+     - 2.02
+     - 77.04
+     - 25.63
+     - 0.480
+   * - ff_hot_high_3v0
+     - 3.58
+     - 74.29
+     - 17.70
+     - 0.531
+   * - ss_cold_low_3v6
+     - 9.51
+     - 71.60
+     - 15.02
+     - 0.508
+   * - fs_cold_high_3v0
+     - 8.91
+     - 70.68
+     - 12.97
+     - 0.488
+   * - fs_hot_high_3v0
+     - 3.49
+     - 76.15
+     - 17.93
+     - 0.525
+   * - sf_cold_low_3v6
+     - 8.40
+     - 70.87
+     - 15.95
+     - 0.495
+   * - sf_hot_low_3v6
+     - 3.37
+     - 74.98
+     - 21.94
+     - 0.514
+   * - sf_cold_3v0
+     - 5.98
+     - 76.78
+     - 16.65
+     - 0.562
+   * - sf_hot_3v0
+     - 2.40
+     - 77.07
+     - 22.68
+     - 0.501
+
+The loop keeps at least 70.7 degrees and 13.0 dB (fs_cold_high_3v0), and the loop gain above twice the crossover stays below 0.57, so the flat part that the series zero leaves above crossover never reaches a second crossover.
+
 A first bench that read the damping from the ratio of two extrema of the response read 5 to 6 degrees high, because the drain capacitance of the sink and the current sources puts a pole-zero pair below 1 MHz into the output impedance, whose phase lag near crossover hardly shows in the ringing.
+
+Power-up
+--------
+
+``python3 studies/powerup.py CORNER`` starts the schematic with every node at 0 V and ramps VDD, with DIN tied to it, to the corner's supply. In the case fast the ramp takes 1 us and VREF rises with it, in slow it takes 100 us, and in vref_late VREF rises 5 us after a 1 us ramp of VDD. settle counts from the end of the last ramp until VOD and VOS stay within 1 mV of their levels at the end of the run, 10 us later. The runs are on the schematic of commit 9fef11e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vod (mV)
+     - vos (mV)
+     - settle, fast, slow and vref_late (us)
+   * - tt
+     - 322.96
+     - 1247.09
+     - 2.72, 0.15, 2.65
+   * - ss_hot
+     - 268.80
+     - 1246.50
+     - 3.09, 0.29, 2.98
+   * - ff_cold
+     - 387.08
+     - 1247.54
+     - 2.46, 0.09, 2.41
+   * - ss_cold_high
+     - 293.98
+     - 1247.05
+     - 4.29, 0.15, 4.23
+   * - ff_hot_low_3v0
+     - 352.33
+     - 1246.12
+     - 2.62, 0.28, 2.52
+   * - sf_cold_low_3v6
+     - 388.04
+     - 1247.09
+     - 2.35, 0.09, 2.29
+   * - fs_cold_high_3v0
+     - 293.31
+     - 1247.58
+     - 4.54, 0.15, 4.49
+
+At each corner the three cases reach the same levels, and at tt these equal the dc bench's on the schematic (322.96 and 1247.1 mV), so a power-up, with VREF early or late, finds no second operating point (R4-3). The levels are the schematic's, which lie about 0.9% above the extracted netlist's in VOD at tt.
 
 Joined current-source drains
 ----------------------------

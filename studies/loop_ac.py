@@ -173,6 +173,26 @@ def loop_figures(frequencies, loop):
     return ugf, 180 + phase
 
 
+def above_crossover(frequencies, loop, ugf):
+    """Gain margin (dB, None if the phase never reaches -180 degrees) and the largest loop
+    gain above twice the unity-gain frequency, which is 1 or more at a second crossover."""
+    magnitudes = [abs(value) for value in loop]
+    phases = unwrapped_phase(loop)
+    above = [index for index, frequency in enumerate(frequencies) if frequency > 2 * ugf]
+    if not above:
+        raise StudyError(f"the sweep stops below twice the crossover, {2 * ugf:g} Hz")
+    peak = max(magnitudes[index] for index in above)
+
+    margin = None
+    for index in range(1, len(frequencies)):
+        if phases[index - 1] > -180 >= phases[index]:
+            fraction = (phases[index - 1] + 180) / (phases[index - 1] - phases[index])
+            magnitude = magnitudes[index - 1] * (magnitudes[index] / magnitudes[index - 1]) ** fraction
+            margin = -20 * math.log10(magnitude)
+            break
+    return margin, peak
+
+
 def same_sweep(loop_frequencies, impedance_frequencies):
     if len(loop_frequencies) != len(impedance_frequencies):
         raise StudyError(f"the loop run has {len(loop_frequencies)} frequencies and the "
@@ -234,6 +254,7 @@ def run_corner(workdir, netlist, args):
                 raise StudyError(f"no signal at vcm_in, din {state}")
             loop.append(-vcm / vcm_in)
         ugf, margin = loop_figures(frequencies, loop)
+        gain_margin, peak = above_crossover(frequencies, loop, ugf)
 
         impedance_frequencies, values = read_complex(workdir / f"impedance_din{level}", 2)
         same_sweep(frequencies, impedance_frequencies)
@@ -244,7 +265,7 @@ def run_corner(workdir, netlist, args):
             bench = bench_figures(frequencies, loop, impedance)
         except StudyError as error:
             raise StudyError(f"din {state}: {error}") from None
-        rows.append((state, ugf, margin, pole, *bench))
+        rows.append((state, ugf, margin, gain_margin, peak, pole, *bench))
     return rows
 
 
@@ -273,11 +294,14 @@ def main(argv=None):
         return 1
 
     print(f"lvds_tx common-mode loop at {args.corner}")
-    print(f"{'din':<6}{'ugf_mhz':>10}{'phase_margin':>14}{'impedance_3db_mhz':>19}"
+    print(f"{'din':<6}{'ugf_mhz':>10}{'phase_margin':>14}{'gain_margin_db':>16}"
+          f"{'peak_above_2ugf':>17}{'impedance_3db_mhz':>19}"
           f"{'bench_ugf_mhz':>15}{'bench_margin':>14}{'bench_ugf_ratio':>17}")
-    for state, ugf, margin, pole, bench_ugf, bench_margin, bench_ratio in rows:
-        print(f"{state:<6}{ugf / 1e6:>10.3f}{margin:>14.2f}{pole / 1e6:>19.3f}"
-              f"{bench_ugf / 1e6:>15.3f}{bench_margin:>14.2f}{bench_ratio:>17.3f}")
+    for state, ugf, margin, gain_margin, peak, pole, bench_ugf, bench_margin, bench_ratio in rows:
+        gain = "none" if gain_margin is None else f"{gain_margin:.2f}"
+        print(f"{state:<6}{ugf / 1e6:>10.3f}{margin:>14.2f}{gain:>16}{peak:>17.3f}"
+              f"{pole / 1e6:>19.3f}{bench_ugf / 1e6:>15.3f}{bench_margin:>14.2f}"
+              f"{bench_ratio:>17.3f}")
     return 0
 
 

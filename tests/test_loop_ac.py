@@ -60,7 +60,8 @@ def study_figures(workdir):
         if words and words[0] == "din":
             names = words[1:]
         elif words and words[0] in ("high", "low"):
-            rows[words[0]] = dict(zip(names, map(float, words[1:])))
+            rows[words[0]] = {name: None if word == "none" else float(word)
+                              for name, word in zip(names, words[1:])}
     assert set(rows) == {"high", "low"}, result.stdout
     return rows
 
@@ -171,3 +172,64 @@ def test_garbled_data_fails(tmp_path):
                     .replace("0.5", "0.x5", 1))
     with pytest.raises(loop_ac.StudyError, match="unreadable"):
         loop_ac.read_complex(path, 2)
+
+
+SWEEP = [1e3 * 10 ** (step / 100) for step in range(600)]
+
+
+def third_order(gain, corner):
+    # |L| is gain / 8 where the phase passes -180 degrees, at sqrt(3) times the corner
+    return [gain / (1 + 1j * frequency / corner) ** 3 for frequency in SWEEP]
+
+
+def test_gain_margin_of_a_third_order_loop():
+    loop = third_order(4, 1e5)
+    ugf, _ = loop_ac.loop_figures(SWEEP, loop)
+    margin, _ = loop_ac.above_crossover(SWEEP, loop, ugf)
+    assert margin == pytest.approx(20 * math.log10(8 / 4), abs=0.02)
+
+
+def test_gain_margin_just_past_zero():
+    # a loop gain of 8.1 leaves -0.11 dB, and the phase passes -180 degrees before the
+    # crossover, which must read as a negative margin and not as none
+    loop = third_order(8.1, 1e5)
+    ugf, _ = loop_ac.loop_figures(SWEEP, loop)
+    margin, _ = loop_ac.above_crossover(SWEEP, loop, ugf)
+    assert margin == pytest.approx(-0.108, abs=0.02)
+
+
+def test_phase_that_never_reaches_180_gives_no_gain_margin():
+    loop = [1e3 / (1j * frequency / 1e3) for frequency in SWEEP]
+    ugf, _ = loop_ac.loop_figures(SWEEP, loop)
+    margin, peak = loop_ac.above_crossover(SWEEP, loop, ugf)
+    assert margin is None
+    assert peak < 0.5
+
+
+def shelves(first, second):
+    # an integrator with two shelves of loop gain above crossover, at 10 and 100 MHz
+    loop = []
+    for frequency in SWEEP:
+        value = 1e6 / (1j * frequency)
+        if 9e6 < frequency < 11e6:
+            value = first * 1j * frequency / abs(frequency)
+        elif 9e7 < frequency < 1.1e8:
+            value = second * 1j * frequency / abs(frequency)
+        loop.append(value)
+    return loop
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.7), (0.7, 0.3)])
+def test_peak_above_crossover_is_the_largest_shelf(first, second):
+    loop = shelves(first, second)
+    ugf, _ = loop_ac.loop_figures(SWEEP, loop)
+    _, peak = loop_ac.above_crossover(SWEEP, loop, ugf)
+    assert peak == pytest.approx(0.7)
+
+
+def test_sweep_ending_below_twice_the_crossover_fails():
+    frequencies = SWEEP[:300]
+    loop = [1e5 / (1j * frequency) for frequency in frequencies]
+    ugf, _ = loop_ac.loop_figures(frequencies, loop)
+    with pytest.raises(loop_ac.StudyError, match="twice the crossover"):
+        loop_ac.above_crossover(frequencies, loop, ugf * 10)
