@@ -32,8 +32,9 @@ UGF_TOLERANCE = 0.05
 # and its margin differs by definition. With the ten-unit degeneration resistor the broken
 # loop's margin lies 3.0 degrees below the bench's at tt and 5.1 below to 1.5 above at the
 # other locked corners, on the schematic. An earlier design with fourteen units read 0.9 to
-# 2.8 degrees above, so the sign is not fixed, and the test only bounds the distance.
-BROKEN_LOOP_DISTANCE = 6
+# 2.8 degrees above, so the sign is not fixed, and the test bounds only the distance, at
+# tt, by the 5 degrees that held the bench to the broken loop before the zero.
+BROKEN_LOOP_DISTANCE = 5
 
 
 def bench_figures(workdir):
