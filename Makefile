@@ -3,9 +3,9 @@ VENV := .venv
 VPY := $(VENV)/bin/python
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv tables plot layout signoff test clean
+.PHONY: all venv tables plot netlist adopt layout signoff test clean
 
-all: tables layout signoff
+all: tables netlist layout signoff
 
 $(VPY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -23,6 +23,16 @@ build/tables/index.json: $(VPY) signoff/lvds_tx.limits.toml bolvod/tables.py bol
 plot: tables
 	$(VPY) -m bolvod plot --out build/plots
 
+# the netlist is rendered under build/ and reaches design/ only through adopt
+SIZES ?= design/lvds_tx/sizes.json
+TEMPLATE := templates/lvds_tx.spice.j2
+
+netlist: | $(VPY)
+	$(VPY) -m bolvod netlist --sizes $(SIZES) --template $(TEMPLATE) --out build/design
+
+adopt: | $(VPY)
+	$(VPY) -m bolvod adopt --built build/design --to design/lvds_tx --template $(TEMPLATE)
+
 layout: build/gds/lvds_tx.gds
 
 build/gds/lvds_tx.gds: design/lvds_tx/lvds_tx.spice layout/floorplan.toml $(wildcard layout/*.py layout/*.tcl)
@@ -33,7 +43,7 @@ build/gds/lvds_tx.gds: design/lvds_tx/lvds_tx.spice layout/floorplan.toml $(wild
 	    || { tail -40 magic.log; exit 1; }
 	test -s $@
 
-signoff: layout
+signoff: netlist layout
 	signoff run signoff/lvds_tx.toml
 
 test: $(VPY) tables

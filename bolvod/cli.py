@@ -6,7 +6,7 @@ import pathlib
 import sys
 import time
 
-from bolvod import corners, kit, lookup, tables
+from bolvod import corners, kit, lookup, netlist, sizes, tables
 
 
 def _jobs(value):
@@ -87,6 +87,21 @@ def command_plot(arguments):
     return 0
 
 
+def command_netlist(arguments):
+    path, table_copy = netlist.write(arguments.sizes, arguments.template, arguments.out)
+    print(f"{path}  from {arguments.sizes} and {arguments.template}")
+    return 0
+
+
+def command_adopt(arguments):
+    changed = netlist.adopt(arguments.built, arguments.to, arguments.template)
+    for path in changed:
+        print(f"adopted {path}")
+    if not changed:
+        print(f"{arguments.to} already holds {arguments.built}")
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="bolvod", description="gm/ID and mismatch sizing on SKY130")
     commands = top.add_subparsers(dest="command", required=True)
@@ -133,6 +148,27 @@ def parser():
     draw.add_argument("--vds", type=float, default=1.2)
     draw.add_argument("--vsb", type=float, default=0.0)
     draw.set_defaults(run=command_plot)
+
+    render = commands.add_parser(
+        "netlist", help="render the netlist from a size table and a template",
+        description="Reads the size table SIZES and the jinja2 template TEMPLATE and writes "
+        "OUT/CELL.spice beside a copy of the size table, OUT/sizes.json. Nothing is written when "
+        "the table or the template is refused.",
+    )
+    render.add_argument("--sizes", default=str(netlist.SIZES), help="size table (default: the committed one)")
+    render.add_argument("--template", default=str(netlist.TEMPLATE))
+    render.add_argument("--out", default=str(netlist.BUILT), help="folder of the rendered netlist")
+    render.set_defaults(run=command_netlist)
+
+    take = commands.add_parser(
+        "adopt", help="copy a rendered netlist and its size table into the design",
+        description="Reads BUILT/sizes.json and BUILT/CELL.spice, renders the table again with "
+        "TEMPLATE, and copies both files into TO when the render equals BUILT/CELL.spice.",
+    )
+    take.add_argument("--built", default=str(netlist.BUILT), help="folder that make netlist wrote")
+    take.add_argument("--to", default=str(netlist.ADOPTED), help="folder of the committed design")
+    take.add_argument("--template", default=str(netlist.TEMPLATE))
+    take.set_defaults(run=command_adopt)
     return top
 
 
@@ -140,7 +176,8 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (tables.TableError, kit.KitError, corners.CornerError, lookup.OutOfGrid, KeyError, ValueError) as error:
+    except (tables.TableError, kit.KitError, corners.CornerError, lookup.OutOfGrid, netlist.NetlistError,
+            sizes.SizeError, KeyError, ValueError) as error:
         message = error.args[0] if isinstance(error, KeyError) and error.args else error
         print(f"bolvod {arguments.command}: {message}", file=sys.stderr)
         return 1

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Two readings of the plan and the specification, made before any design work, found the cases below: DR-1 to DR-12 in the first and R2-1 to R2-3 in the second. R3-1 to R3-4 come from a reading of the landed block with short ngspice runs on the schematic and from a random draw of single-device faults run with the dc bench. R4-1 to R4-4 come from a paper review of the common-mode amplifier of R3-1 against the specification, by a reader who saw only the plan of that change and the specification. Each is listed with the fix the design carries and the test or run that covers it. A finding whose test does not exist yet stands in ``signoff/pending`` under the row named here.
+Two readings of the plan and the specification, made before any design work, found the cases below: DR-1 to DR-12 in the first and R2-1 to R2-3 in the second. R3-1 to R3-4 come from a reading of the landed block with short ngspice runs on the schematic and from a random draw of single-device faults run with the dc bench. R4-1 to R4-4 come from a paper review of the common-mode amplifier of R3-1 against the specification, made from the plan of that change and the specification alone. Each is listed with the fix the design carries and the test or run that covers it. A finding whose test does not exist yet stands in ``signoff/pending`` under the row named here.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ Two readings of the plan and the specification, made before any design work, fou
      - medium
      - The res_high_po spread depends on the transistor section it is paired with, and at the crossings it reaches 0.821 and 1.218, so VOD leaves its window with 4% of other error.
      - R_REF is at least 2 um wide and VOD is centred near 320 mV on the extracted netlist at tt, leaving about 3.5% for all other systematic error. A 2-bit trim of R_REF is the fall-back.
-     - The crossings study with the dc bench (Studies, Crossings). The slow and cold start it found is pending row ``bolvod:crossings:slow_cold_start``.
+     - The crossings study with the dc bench (Studies, Crossings). The slow and cold start that it found is R3-1, with its fix and runs.
    * - DR-5
      - medium
      - A signed VOD in the low state fails both VOD rows, and a delta taken from signed values reads twice the VOD.
@@ -50,8 +50,8 @@ Two readings of the plan and the specification, made before any design work, fou
    * - DR-8
      - medium
      - A netlist written to the committed path before the rebuilt check compares the file with itself.
-     - Sizing writes under build/ and ``make adopt`` alone updates design/.
-     - Not built, it comes with the netlist writer. Pending row ``bolvod:review:DR-8``.
+     - The netlist is rendered from the size table and the template under build/, and ``make adopt`` alone updates design/. The layout and the fault builds read the adopted copies and never size again.
+     - The ``[[rebuilt]]`` entry of ``signoff/lvds_tx.toml``, which requires the committed netlist to equal the render that CI makes with ``make netlist`` before ``signoff run``. The fault entries netlist_edited (one size changed in the committed netlist alone) and sizes_not_adopted (one size changed in the size table alone) must fail it in ``signoff run``. ``tests/test_netlist_writer.py`` holds the refusal of ``make adopt`` when the rendered netlist or its table was changed after the render (Size table and netlist).
    * - DR-9
      - low
      - The whole common-mode loop lies inside the cell, so a bench cannot break it, and injecting at VREF measures the side path through the sink.
@@ -96,7 +96,7 @@ Two readings of the plan and the specification, made before any design work, fou
      - medium
      - VOD fell by 2.3 mV (0.7%) between the schematic and the extracted netlist at tt, which left 5.6 mV to the lower limit with mismatch at ff, 3.0 V, 125 C, resistors high. Lengthening one unit of R_REF by 25% raised R_REF by 3% and no row failed.
      - The sink diode MD stands in the middle of the MS array. Shorting parasitic resistors of the extracted netlist showed that nearly all of the loss comes from about 170 ohm of wiring in series with the units of R_REF, and only 0.4 mV from the VSS rail. The units of R_REF are therefore 25.6 um long instead of 26.2 um, which centres VOD near 320 mV on the extracted netlist at tt.
-     - The row ``vod_centre`` (262 to 388 mV at every locked corner) and the fault entry rref_long, which lengthens xrr7 by 25% and must fail that row.
+     - The row ``vod_centre`` (262 to 388 mV at every locked corner) and the fault entry rref_long, which lengthens the units of R_REF by 3.1% in the size table and must fail that row. Before the netlist was rendered from the size table, the fault lengthened one unit, xrr7, by 25%, which raises R_REF by the same 3.1%.
    * - R3-3
      - medium
      - vod is a magnitude (DR-5), so a block whose OUTP is low while DIN is high passes every dc row. The first pre-driver NMOS with its gate tied to its source passed them all.
