@@ -79,22 +79,23 @@ The edges meet the 400 ps stretch rows and the loop meets 60 degrees at every co
 
 ## CI
 
-`.ci/run` was timed on a clean clone of commit ab658ff, pinned to two cores with `taskset -c 0,1` and with an empty HOME, while simulations of studies ran on the machine's other six cores. The whole run took 3042 s. `signoff run` runs the benches in parallel, so the bench rows overlap. Each bench's time runs from its first deck to its last log.
+`.ci/run` was timed on a clean clone of commit 73a7253, pinned to two cores with `taskset -c 0,1` and with an empty HOME. For its first four minutes a `signoff run` of three faults in another folder used the machine's other six cores, which were idle after that. The whole run took 1528 s. `signoff run` runs the benches in parallel, so the bench rows overlap. Each bench's time runs from its first deck to its last log.
 
 | Step | Time |
 | --- | --- |
-| Install (the packages were already on the machine) | 36 s |
-| gm/ID tables, 2 devices at 5 corners (10 tables, 174.6 MB) | 102 s |
-| Layout | 12 s |
-| Tests | 83 s |
-| `signoff run`: DRC, LVS and extraction | 26, 13 and 47 s |
-| `signoff run`: dc at 5 corners and 40 mismatch samples | about 770 s |
-| `signoff run`: edges at 5 corners | about 410 s |
-| `signoff run`: cmfb at 5 corners | about 345 s |
-| `signoff run`: all benches together | 1531 s |
-| `signoff run`: the five planted faults | 1277 s |
+| Install (the packages were already on the machine) | 22 s |
+| gm/ID tables, 2 devices at 5 corners (10 tables, 174.6 MB) | 56 s |
+| Netlist | 0 s |
+| Layout | 7 s |
+| Tests | 51 s |
+| `signoff run`: DRC, LVS and extraction | 15, 7 and 26 s |
+| `signoff run`: dc at 5 corners and 40 mismatch samples | about 333 s |
+| `signoff run`: edges at 5 corners | about 221 s |
+| `signoff run`: cmfb at 5 corners | about 172 s |
+| `signoff run`: all benches together | 662 s |
+| `signoff run`: the seven planted faults | 729 s |
 
-A dc run of the extracted netlist took 29 to 85 s on one core in that run, against 24 s at tt for the former design with its 10 us transients. The faults run in parallel, and sense_short, which samples mismatch 40 times, sets their time.
+A dc run of the extracted netlist took 12 to 33 s in that run. The earlier run of commit ab658ff, with the same design but with studies running on the other six cores, took 3042 s in all and 29 to 85 s for a dc run. The faults run in parallel, and sense_short, which samples mismatch 40 times, sets their time (579 s). The two faults of the rebuilt check take 2 s each.
 
 Every ngspice run uses one thread and the KLU solver, which halved the time of a transient on the extracted netlist. The dc bench integrates with gear at steps of at most 200 ns, the edges bench steps at most 25 ps and the cmfb bench 2 ns. Against the trapezoidal rule at 50 ns, 10 ps and 1 ns on the extracted netlist, these moved the settled levels by at most 0.05 mV at the locked corners, the edges at tt by at most 0.4 ps and the phase margin at tt by 0.02 degrees (single runs outside CI). With the former common-mode amplifier, the trapezoidal rule at 200 ns left the start from VDD 1.35 mV off at 10 us at sf, 3.0 V, -40 C, and gear 0.07 mV. The dc and edges benches give Newton's method a starting guess of the operating point (`benches/nodeset.inc`). Without it ngspice needs some 450 iterations of gmin stepping for each operating point of the extracted netlist. At tt one dc run of the former design then took 24 s on one core, against 71 s before these changes. At the other corners the guess misses and gmin stepping still runs.
 
