@@ -88,7 +88,7 @@ def command_plot(arguments):
 
 
 def command_netlist(arguments):
-    path, table_copy = netlist.write(arguments.sizes, arguments.template, arguments.out)
+    path, _ = netlist.write(arguments.sizes, arguments.template, arguments.out)
     print(f"{path}  from {arguments.sizes} and {arguments.template}")
     return 0
 

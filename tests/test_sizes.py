@@ -96,38 +96,24 @@ def test_fraction_of_a_unit():
     refused(document(xrr={"units": 7.5}), "xrr", "whole number")
 
 
-def test_no_fingers_fails_one_passes():
-    refused(document(xmn={"nf": 0}), "xmn", "fewer than one")
-    assert sizes.parse(document(xmn={"nf": 1})).devices["xmn"].count == 1
+# device, field, the value just past the limit, the value at it, and a word of the refusal
+LIMITS = [
+    ("xmn", "nf", 0, 1, "fewer than one"),
+    ("xrr", "units", 0, 1, "fewer than one"),
+    ("xmn", "finger_width", 4.95, 5.0, "finger width"),
+    ("xmn", "finger_width", 5.05, 5.0, "finger width"),
+    ("xmn", "l", 0.495, 0.5, "shorter"),
+    ("xrr", "l", 0.495, 0.5, "shorter"),
+    ("xmn", "l", 0.5025, 0.505, "grid"),
+]
 
 
-def test_no_units_fails_one_passes():
-    refused(document(xrr={"units": 0}), "xrr", "fewer than one")
-    assert sizes.parse(document(xrr={"units": 1})).devices["xrr"].count == 1
-
-
-@pytest.mark.parametrize("width", [4.95, 5.05])
-def test_finger_width_one_percent_off(width):
-    refused(document(xmn={"finger_width": width}), "xmn", "finger width")
-
-
-def test_finger_width_of_the_device_type_passes():
-    assert sizes.parse(document(xmn={"finger_width": 5.0})).devices["xmn"].width == 20
-
-
-def test_mos_length_just_under_the_minimum():
-    refused(document(xmn={"l": 0.495}), "xmn", "shorter")
-    assert sizes.parse(document(xmn={"l": 0.5})).devices["xmn"].l == 0.5
-
-
-def test_resistor_length_just_under_the_minimum():
-    refused(document(xrr={"l": 0.495}), "xrr", "shorter")
-    assert sizes.parse(document(xrr={"l": 0.5})).devices["xrr"].l == 0.5
-
-
-def test_length_off_the_grid():
-    refused(document(xmn={"l": 0.5025}), "xmn", "grid")
-    assert sizes.parse(document(xmn={"l": 0.505})).devices["xmn"].l == 0.505
+@pytest.mark.parametrize("name, field, past, at, word", LIMITS,
+                         ids=[f"{name}-{field}-{past}" for name, field, past, at, word in LIMITS])
+def test_just_past_each_limit(name, field, past, at, word):
+    refused(document(**{name: {field: past}}), name, word)
+    size = sizes.parse(document(**{name: {field: at}})).devices[name]
+    assert {"nf": size.count, "units": size.count, "finger_width": size.finger_width, "l": size.l}[field] == at
 
 
 def test_unknown_resistor_section():
