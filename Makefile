@@ -3,9 +3,9 @@ VENV := .venv
 VPY := $(VENV)/bin/python
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv tables plot netlist adopt layout signoff test clean
+.PHONY: all venv tables size plot netlist adopt layout signoff trust test clean
 
-all: tables netlist layout signoff
+all: tables size netlist layout signoff trust
 
 $(VPY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -14,20 +14,34 @@ $(VPY): requirements.txt
 
 venv: $(VPY)
 
-tables: build/tables/index.json
+SPEC := specs/lvds_tx.yaml
+TABLES := build/tables/index.json build/tables/res_high_po.json build/tables/pelgrom.json
 
-build/tables/index.json: $(VPY) signoff/lvds_tx.limits.toml bolvod/tables.py bolvod/kit.py bolvod/corners.py \
-    bolvod/rawfile.py bolvod/templates/sweep.spice.j2
+tables: $(TABLES)
+
+build/tables/index.json: $(VPY) signoff/lvds_tx.limits.toml $(SPEC) bolvod/tables.py bolvod/kit.py \
+    bolvod/corners.py bolvod/spec.py bolvod/rawfile.py bolvod/templates/sweep.spice.j2
 	$(VPY) -m bolvod tables --out build/tables
+
+build/tables/res_high_po.json: $(VPY) bolvod/resistors.py bolvod/kit.py
+	$(VPY) -m bolvod resistors --out build/tables
+
+build/tables/pelgrom.json: $(VPY) bolvod/pelgrom.py bolvod/kit.py
+	$(VPY) -m bolvod pelgrom --out build/tables
+
+# sizing and the netlist are written under build/ and reach design/ only through adopt; a
+# build that names another SIZES, as the fault builds do, renders it without sizing again
+SIZED := build/design/sizes.json
+SIZES ?= $(SIZED)
+TEMPLATE := templates/lvds_tx.spice.j2
+
+size: | $(VPY) $(TABLES)
+	$(VPY) -m bolvod size --spec $(SPEC) --hand design/lvds_tx/sizes.json --out build/design
 
 plot: tables
 	$(VPY) -m bolvod plot --out build/plots
 
-# the netlist is rendered under build/ and reaches design/ only through adopt
-SIZES ?= design/lvds_tx/sizes.json
-TEMPLATE := templates/lvds_tx.spice.j2
-
-netlist: | $(VPY)
+netlist: $(if $(filter $(SIZED),$(SIZES)),size) | $(VPY)
 	$(VPY) -m bolvod netlist --sizes $(SIZES) --template $(TEMPLATE) --out build/design
 
 adopt: | $(VPY)
@@ -46,7 +60,10 @@ build/gds/lvds_tx.gds: design/lvds_tx/lvds_tx.spice layout/floorplan.toml $(wild
 signoff: netlist layout
 	signoff run signoff/lvds_tx.toml
 
-test: $(VPY) tables
+trust: | $(VPY)
+	$(VPY) -m bolvod trust
+
+test: $(VPY) $(TABLES)
 	$(VPY) -m pytest -q tests
 
 clean:

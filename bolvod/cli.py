@@ -6,7 +6,7 @@ import pathlib
 import sys
 import time
 
-from bolvod import corners, kit, lookup, netlist, sizes, tables
+from bolvod import corners, kit, lookup, netlist, pelgrom, resistors, sizes, sizing, spec, tables, trust
 
 
 def _jobs(value):
@@ -14,11 +14,13 @@ def _jobs(value):
 
 
 def command_tables(arguments):
-    points = corners.read(arguments.limits)
+    points = corners.read(arguments.limits) + spec.headroom_corners(spec.load(arguments.spec))
+    known = {corner.name: corner for corner in points}
     devices = arguments.device or list(kit.DEVICES)
-    names = arguments.corner or [corner.name for corner in points]
+    names = arguments.corner or list(known)
     for name in names:
-        corners.find(name, arguments.limits)
+        if name not in known:
+            raise corners.CornerError(f"no corner {name!r} among the locked and the sizing corners")
     for name in devices:
         kit.device(name)
     out = pathlib.Path(arguments.out)
@@ -31,7 +33,7 @@ def command_tables(arguments):
     written = []
     with concurrent.futures.ThreadPoolExecutor(_jobs(arguments.jobs)) as pool:
         futures = {
-            pool.submit(tables.build, device, corner, out, tables.GRID, arguments.limits): (device, corner)
+            pool.submit(tables.build, device, known[corner], out, tables.GRID, arguments.limits): (device, corner)
             for device, corner in work
         }
         for future in concurrent.futures.as_completed(futures):
@@ -87,6 +89,29 @@ def command_plot(arguments):
     return 0
 
 
+def command_size(arguments):
+    targets = spec.load(arguments.spec)
+    hand = sizes.load(arguments.hand)
+    directory = pathlib.Path(arguments.tables)
+    library = lookup.Library(directory, arguments.limits)
+    passives = resistors.load(directory / resistors.FILE_NAME)
+    mismatch = pelgrom.load(directory / pelgrom.FILE_NAME)
+    table, sizer, seconds = sizing.size(targets, hand, library, passives, mismatch, arguments.limits)
+    out = pathlib.Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / sizes.FILE_NAME
+    path.write_text(sizes.dumps(table))
+    print(f"I_OUT {sizer.i_out * 1e3:.4f} mA at tt, {sizer.estimate * 1e3:.4f} mA at the headroom corner")
+    for name in sizing.SIZED:
+        size = table.devices[name]
+        typical = size.predicted["tt"]
+        print(f"{name:6} L {size.l:g} um  {size.count} fingers  ID {typical['id'] * 1e3:.4f} mA  "
+              f"gm/ID {typical['gm'] / typical['id']:.2f}  VDSsat {typical['vdsat']:.3f} V")
+    print(f"sigma of I_OUT / I_OUT {table.devices['xms'].sigma['iout']:.3%}")
+    print(f"{path} sized in {seconds:.2f} s")
+    return 0
+
+
 def command_netlist(arguments):
     path, _ = netlist.write(arguments.sizes, arguments.template, arguments.out)
     print(f"{path}  from {arguments.sizes} and {arguments.template}")
@@ -107,11 +132,13 @@ def parser():
     commands = top.add_subparsers(dest="command", required=True)
 
     build = commands.add_parser(
-        "tables", help="sweep every device at every locked corner into gm/ID tables",
-        description="Reads the corners of the limits file and writes OUT/DEVICE-CORNER.npz "
-        "and OUT/index.json. The ngspice deck and log of each table stay in OUT/run/.",
+        "tables", help="sweep every device at every locked and sizing corner into gm/ID tables",
+        description="Reads the locked corners of the limits file and the headroom corner of the "
+        "specification file, and writes OUT/DEVICE-CORNER.npz and OUT/index.json. The ngspice deck "
+        "and log of each table stay in OUT/run/.",
     )
     build.add_argument("--limits", default=str(corners.LIMITS), help="limits file with the corners")
+    build.add_argument("--spec", default=str(spec.SPEC), help="specification file with the headroom corner")
     build.add_argument("--out", default=str(lookup.TABLES), help="folder of the tables")
     build.add_argument("--device", action="append", choices=list(kit.DEVICES), help="one device only")
     build.add_argument("--corner", action="append", help="one corner only")
@@ -149,6 +176,19 @@ def parser():
     draw.add_argument("--vsb", type=float, default=0.0)
     draw.set_defaults(run=command_plot)
 
+    sizer = commands.add_parser(
+        "size", help="size the sink, the current sources and the switches from the specification",
+        description="Reads the specification file, the gm/ID tables, the resistor table, the Pelgrom "
+        "coefficients and the hand sizes of the committed size table, and writes OUT/sizes.json with "
+        "the tool's sizes, their predictions and sigmas. Nothing is written when a target cannot be met.",
+    )
+    sizer.add_argument("--spec", default=str(spec.SPEC))
+    sizer.add_argument("--hand", default=str(netlist.SIZES), help="size table with the hand sizes")
+    sizer.add_argument("--tables", default=str(lookup.TABLES))
+    sizer.add_argument("--limits", default=str(corners.LIMITS))
+    sizer.add_argument("--out", default=str(netlist.BUILT))
+    sizer.set_defaults(run=command_size)
+
     render = commands.add_parser(
         "netlist", help="render the netlist from a size table and a template",
         description="Reads the size table SIZES and the jinja2 template TEMPLATE and writes "
@@ -169,6 +209,10 @@ def parser():
     take.add_argument("--to", default=str(netlist.ADOPTED), help="folder of the committed design")
     take.add_argument("--template", default=str(netlist.TEMPLATE))
     take.set_defaults(run=command_adopt)
+
+    resistors.register(commands)
+    pelgrom.register(commands)
+    trust.register(commands)
     return top
 
 
@@ -177,7 +221,7 @@ def main(argv=None):
     try:
         return arguments.run(arguments)
     except (tables.TableError, kit.KitError, corners.CornerError, lookup.OutOfGrid, netlist.NetlistError,
-            sizes.SizeError, KeyError, ValueError) as error:
+            sizes.SizeError, trust.TrustError, KeyError, ValueError) as error:
         message = error.args[0] if isinstance(error, KeyError) and error.args else error
         print(f"bolvod {arguments.command}: {message}", file=sys.stderr)
         return 1

@@ -58,3 +58,12 @@ def find(name, path=LIMITS):
         if corner.name == name:
             return corner
     raise CornerError(f"{path} has no corner {name!r}")
+
+
+def resolve(corner, path=LIMITS):
+    """A corner given as itself or by its name in a limits file."""
+    return corner if isinstance(corner, Corner) else find(corner, path)
+
+
+def name(corner):
+    return corner.name if isinstance(corner, Corner) else corner

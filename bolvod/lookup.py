@@ -119,7 +119,7 @@ class Table:
     def __repr__(self):
         return f"Table({self.device}, {self.corner})"
 
-    @functools.lru_cache(maxsize=64)
+    @functools.lru_cache(maxsize=4096)
     def _splines(self, l, vsb, vds):
         """Cubic splines along VGS of every quantity at one L, VSB and VDS."""
         rows = _length_window(self.axes["l"], self.header["length_bins"], l)
@@ -229,7 +229,7 @@ class Library:
         self._loaded = {}
 
     def table(self, device, corner):
-        key = (device, corner)
+        key = (device, corners.name(corner))
         if key not in self._loaded:
             expected = tables.request(device, corner, self.grid, self.limits)
             self._loaded[key] = Table(self.directory / tables.file_name(device, corner), expected)

@@ -63,13 +63,13 @@ GRID = Grid(
 
 
 def file_name(device, corner):
-    return f"{device}-{corner}.npz"
+    return f"{device}-{corners.name(corner)}.npz"
 
 
 def request(device, corner, grid=GRID, limits=corners.LIMITS):
     """The header that a table of this device and corner must carry."""
     part = kit.device(device)
-    point = corners.find(corner, limits)
+    point = corners.resolve(corner, limits)
     return {
         "format": FORMAT,
         "device": part.name,
@@ -172,13 +172,13 @@ def build(device, corner, out, grid=GRID, limits=corners.LIMITS, workdir=None):
     target = out / file_name(device, corner)
     target.unlink(missing_ok=True)
     header = request(device, corner, grid, limits)
-    point = corners.find(corner, limits)
+    point = corners.resolve(corner, limits)
     sections = kit.library_sections(header["library"])
     if header["section"] not in sections:
         raise TableError(f"{header['library']} has no section {header['section']}")
     header["rescap"] = rescap_note(point)
     header["ngspice"] = kit.ngspice_version()
-    workdir = pathlib.Path(workdir or out / "run" / f"{device}-{corner}")
+    workdir = pathlib.Path(workdir or out / "run" / f"{device}-{corners.name(corner)}")
     workdir.mkdir(parents=True, exist_ok=True)
     raw = workdir / "sweep.raw"
     raw.unlink(missing_ok=True)

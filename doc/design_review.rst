@@ -46,12 +46,12 @@ Two readings of the plan and the specification, made before any design work, fou
      - medium
      - The views and the trust check were in no CI step, and the Verilog-A model was only compared with the figures it was fitted to.
      - CI runs ``make trust`` and ``make views`` after ``signoff run``, and the model is compared at 80 and 120 ohm.
-     - Not built. Pending row ``bolvod:review:DR-7``.
+     - The trust step of ``.ci/run`` runs ``make trust`` after ``signoff run``, and it fails on a miss that ``signoff/pending`` does not list (Specification file and sizing, Trust check). ``make views`` and the agreement test at 80 and 120 ohm are not built. Pending row ``bolvod:review:DR-7``.
    * - DR-8
      - medium
      - A netlist written to the committed path before the rebuilt check compares the file with itself.
      - The netlist is rendered from the size table and the template under build/, and ``make adopt`` alone updates design/. The layout and the fault builds read the adopted copies and never size again.
-     - The ``[[rebuilt]]`` entry of ``signoff/lvds_tx.toml``, which requires the committed netlist to equal the render that CI makes with ``make netlist`` before ``signoff run``. The fault entries netlist_edited (one size changed in the committed netlist alone) and sizes_not_adopted (one size changed in the size table alone) must fail it in ``signoff run``. ``tests/test_netlist_writer.py`` holds the refusal of ``make adopt`` when the rendered netlist or its table was changed after the render (Size table and netlist).
+     - The two ``[[rebuilt]]`` entries of ``signoff/lvds_tx.toml``, which require the committed size table to equal the one that CI writes with ``make size`` and the committed netlist to equal the render that CI makes with ``make netlist``, both before ``signoff run``. The fault entries netlist_edited (one size changed in the committed netlist alone), sizes_not_adopted (one size changed in the size table alone) and sizes_hand_edited (the NMOS switches changed in the table and its adopted render alike, which a fresh sizing undoes) must fail it in ``signoff run``. The other fault builds render the committed table with ``SIZES=design/lvds_tx/sizes.json`` and never size again. ``tests/test_netlist_writer.py`` holds the refusal of ``make adopt`` when the rendered netlist or its table was changed after the render (Size table and netlist).
    * - DR-9
      - low
      - The whole common-mode loop lies inside the cell, so a bench cannot break it, and injecting at VREF measures the side path through the sink.
@@ -61,12 +61,12 @@ Two readings of the plan and the specification, made before any design work, fou
      - low
      - Bridge devices sized at ss_hot miss their tt operating point by design, which hides a real lookup error in the trust check.
      - Each size carries a tt prediction, and the trust check refuses one recorded at another corner.
-     - Not built. Pending row ``bolvod:review:DR-10``.
+     - ``make size`` writes ``predicted.tt`` beside ``headroom_ss`` and ``headroom_sf`` for every device it sizes, and ``make trust`` compares the tt figures alone. ``tests/test_trust.py`` holds the refusal of a device whose only prediction is tagged ss_hot, in the parse of the table and in a whole run (``test_prediction_of_another_corner_refused``, ``test_prediction_of_another_corner_refused_by_run``).
    * - DR-11
      - low
      - With the unity-gain frequency at a third of the output pole and a further pole just above it, the phase margin is about 54 degrees.
      - The unity-gain frequency stays below half the output pole at every corner, and other poles lie at least 1.6 times above it.
-     - ``cmfb.ugf_ratio`` of the cmfb bench, printed at every locked corner in ``signoff run``, and the project's own row ``cmfb_phase_margin`` (at least 60 degrees). On the RC-extracted netlist of commit 9fef11e, ugf_ratio lies between 0.28 and 0.38 and the margin between 69.2 and 74.3 degrees at the locked corners and the crossings (Studies, Crossings). With the former amplifier, in the signoff run of commit 06aad79, ugf_ratio lay between 0.51 and 0.71.
+     - ``cmfb.ugf_ratio`` of the cmfb bench, printed at every locked corner in ``signoff run``, and the project's own row ``cmfb_phase_margin`` (at least 60 degrees). On the RC-extracted netlist of commit 9fef11e, ugf_ratio lies between 0.28 and 0.38 and the margin between 69.2 and 74.3 degrees at the locked corners and the crossings (Studies, Crossings). With the former amplifier, in the signoff run of commit 06aad79, ugf_ratio lay between 0.51 and 0.71. With the output stage that ``make size`` sizes, the sink at L = 4 um instead of 6 um has about 18% more output resistance at tt, which raises the loop gain and lowers the output pole alike, and MP1 and MP2 are half as wide again. In a ``signoff run`` of that design outside CI, ugf_ratio lay between 0.42 (fs) and 0.51 (sf) and the margin between 62.9 and 67.0 degrees, so the unity-gain frequency is no longer below half the output pole at sf. In a second such run with a compensation capacitor 25% larger (xcc of 10 fingers), the margin at sf rose by 0.4 degrees and ugf_ratio fell by 0.008 only, since crossover lies above the zero of xrz and xcc. Pending row ``bolvod:review:DR-11``.
    * - DR-12
      - low
      - For the 5 V devices the kit's ``sf`` is a fast NMOS and ``fs`` a slow one, so a crossing list of ss and ff misses the slowest NMOS.

@@ -12,7 +12,7 @@ PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 def test_every_fault_has_a_patch():
     assert {patch.stem for patch in PATCHES} == {
         "cmfb_swap", "sink_l_half", "sense_short", "rref_long", "bridge_gates_swapped",
-        "netlist_edited", "sizes_not_adopted"}
+        "netlist_edited", "sizes_not_adopted", "sizes_hand_edited"}
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
@@ -40,8 +40,11 @@ def test_patch_leaves_netlist_and_render_apart(patch, tmp_path):
     render = netlist.render(table, tmp_path / "templates" / "lvds_tx.spice.j2")
     committed = (tmp_path / "design" / "lvds_tx" / "lvds_tx.spice").read_text()
     clean = (ROOT / "design" / "lvds_tx" / "lvds_tx.spice").read_text()
-    # a size or template fault changes the render, which its build adopts; an edit of the netlist does not
+    # a size or template fault changes the render, which its build adopts; an edit of the netlist does not,
+    # and a hand edit of the table comes with its render
     if patch.stem == "netlist_edited":
         assert committed != clean and render == clean
+    elif patch.stem == "sizes_hand_edited":
+        assert committed != clean and render == committed
     else:
         assert committed == clean and render != clean

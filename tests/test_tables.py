@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 import tablecase
-from bolvod import corners, kit, lookup, oppoint, rawfile, tables
+from bolvod import corners, kit, lookup, oppoint, rawfile, spec, tables
 from bolvod.tables import TableError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -30,16 +30,17 @@ def operating_point(device, points, workdir):
 
 # the built tables
 
-def test_every_device_at_every_locked_corner_has_its_table():
-    names = [corner.name for corner in corners.read(LIMITS)]
-    expected = sorted(tables.file_name(device, name) for device in kit.DEVICES for name in names)
+def test_every_device_at_every_locked_and_sizing_corner_has_its_table():
+    points = corners.read(LIMITS) + spec.headroom_corners(spec.load(ROOT / "specs" / "lvds_tx.yaml"))
+    expected = sorted(tables.file_name(device, point) for device in kit.DEVICES for point in points)
     assert json.loads((TABLES / "index.json").read_text()) == expected
     library = lookup.Library(TABLES, LIMITS)
     for device in kit.DEVICES:
-        for name in names:
-            table = library.table(device, name)
-            assert table.header["temp"] == corners.find(name, LIMITS).temp
-            assert table.header["section"] == corners.find(name, LIMITS).process
+        for point in points:
+            table = library.table(device, point)
+            assert table.header["temp"] == point.temp
+            assert table.header["section"] == point.process
+            assert table.header["corner"] == point.name
 
 
 def test_the_grid_spans_what_sizing_needs():
