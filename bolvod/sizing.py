@@ -4,7 +4,7 @@ import time
 
 from scipy.optimize import brentq
 
-from bolvod import corners, kit, lookup, sizes, tables
+from bolvod import corners, kit, lookup, sizes, spec, tables
 
 NFET = "nfet_g5v0d10v5"
 PFET = "pfet_g5v0d10v5"
@@ -373,14 +373,13 @@ class Sizer:
         source = point(pfet, l, c_fingers, vsg, vdd - top, 0.0)
         return {"xmn2": switch_n, "xmp1": switch_p, "xmc1": source, "nbot": bottom, "ptop": top}
 
-    def sink(self, corner, l, counts, sink_vds, vdd, copy_exact=True):
+    def sink(self, corner, l, counts, sink_vds, vdd):
         nfet = self.library.table(NFET, corner)
         width = nfet.finger_width
         current = self.copy_current(corner, vdd)
         vgs = diode(nfet, l, current / (counts["xmd"] * width))
-        if copy_exact:
-            current = self.copy_current(corner, vdd, vgs)
-            vgs = diode(nfet, l, current / (counts["xmd"] * width))
+        current = self.copy_current(corner, vdd, vgs)
+        vgs = diode(nfet, l, current / (counts["xmd"] * width))
         own = point(nfet, l, counts["xmd"], vgs, vgs, 0.0)
         return own, point(nfet, l, counts["xms"], vgs, sink_vds, 0.0)
 
@@ -416,7 +415,7 @@ class Sizer:
         """sigma of the reference amplifier's input offset over VREF, which I_REF follows."""
         nfet, pfet = self.library.table(NFET, self.tt.name), self.library.table(PFET, self.tt.name)
         vdd, vref = self.tt.vdd, self.spec["reference.vref"]
-        feed, bias, tail = (self.hand.devices[name] for name in ("xrb", "xmnb", "xmrt"))
+        bias, tail = self.hand.devices["xmnb"], self.hand.devices["xmrt"]
         resistance = self.chain("xrb", self.tt.res, self.tt.temp)
         current = vdd / resistance / 2
         for _ in range(20):
@@ -553,10 +552,9 @@ class Sizer:
         return sizes.Table(self.hand.cell, ABOUT, devices)
 
 
-def size(spec, hand, library, resistors, pelgrom, limits=corners.LIMITS):
-    from bolvod import spec as specification
-
+def size(targets, hand, library, resistors, pelgrom, limits=corners.LIMITS):
+    """The size table, the sizer that wrote it and the seconds it took."""
     begin = time.monotonic()
-    sizer = Sizer(spec, hand, library, resistors, pelgrom, specification.headroom_corners(spec), limits)
+    sizer = Sizer(targets, hand, library, resistors, pelgrom, spec.headroom_corners(targets), limits)
     table = sizer.run()
     return table, sizer, time.monotonic() - begin

@@ -74,7 +74,7 @@ Kit figures
 
 ``make tables`` writes three kinds of file. The gm/ID tables of both MOS devices are swept at the five locked corners and at each process of the headroom corner at its temperature (``headroom_ss`` and ``headroom_sf``, 125 C), as in gm/ID tables and lookup. The MOS models read no resistance level, so the level of the headroom corner matters only to R_REF.
 
-``build/tables/res_high_po.json`` holds the resistance of one unit of each section, R = end + per_um x L, fitted over six lengths at the low, nominal and high levels and at -40, 27 and 125 C. The kit's model is linear in L, and the fit's worst relative residual is 2e-12. At nominal and 27 C a 2p85 unit has per_um = 113.90 ohm/um and end = 143.2 ohm, so a unit of 25.6 um is 3059 ohm. ``tests/test_resistors.py`` compares per_um with the sheet resistance and effective width read from the kit's model file by hand.
+``build/tables/res_high_po.json`` holds the resistance of one unit of each section, R = end + per_um x L, fitted over six lengths at the low, nominal and high levels and at -40, 27 and 125 C. The kit's model is linear in L, and the fit's worst relative residual is 2e-12. At nominal and 27 C a 2p85 unit has per_um = 113.90 ohm/um and end = 143.2 ohm, so a unit of 25.6 um is 3059 ohm. ``tests/test_resistors.py`` compares per_um with the sheet resistance and effective width that it reads from the kit's model file.
 
 ``build/tables/pelgrom.json`` holds the Pelgrom coefficients, fitted from one ngspice operating point of the kit's mismatch section ``tt_mm`` at 27 C, with 200 instances at each of four areas of each MOS device and of several res_high_po units, and seed 1. The kit draws a fresh value for every instance. sigma(VT) is read from each instance's threshold, and sigma(beta)/beta from the rest of its current deviation at 0.5 V overdrive. The fit prints the relative rms of sigma x sqrt(WL) about each coefficient.
 
@@ -129,8 +129,8 @@ VDSsat and the output conductance only improve with a wider diode, so their boun
 
 Each entry of the tool carries ``source: bolvod``, its predicted ID, gm, gds, VDSsat and bias voltages at tt (``predicted.tt``, with ``din`` for a switch, the state of DIN in which it conducts) and at each process of the headroom corner, and its sigma(VT) and sigma(beta)/beta. The entry of MS also carries sigma(I_OUT)/I_OUT and its parts: the NMOS mirror, the PMOS copy xmpr to xmpc, R_REF (its eight units) and the reference amplifier's input offset over VREF. The amplifier's tail is solved from its resistor feed, and its PMOS load is referred to the input by the ratio of gm/ID.
 
-The sink by hand
-----------------
+The sink, worked through
+------------------------
 
 With VOD = 323 mV, R_L = 100 ohm and R_S = 10.3 kohm, R_L || 2 R_S = 99.517 ohm and I_OUT = 3.2457 mA. R_REF is 8 x 3059 ohm = 24.47 kohm at tt, so I_REF = 51.08 uA and N = I_OUT / I_REF = 63.5. The tool gives MD 3 fingers and MS 192 fingers at L = 4 um, N = 64, because MS sits at 0.95 V against the diode's 1.32 V and carries slightly less per finger.
 

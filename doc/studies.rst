@@ -1,12 +1,12 @@
 Studies
 =======
 
-These runs are made outside CI. Each names the command that made it and the design it ran on. The crossings, the mismatch at the extreme crossings, the data study and the common-mode loop study ran on commit 9fef11e, whose common-mode amplifier is biased from the reference. The switch-level and joined-drain studies ran on the schematic of commit 06aad79 with the former amplifier, and were not run again.
+These runs are made outside CI. Each names the command that made it and the design it ran on. The crossings ran on commit 7eb690b, whose output stage is sized by ``make size``. The mismatch at the extreme crossings, the data study and the common-mode loop study ran on commit 9fef11e, with the hand-sized output stage and the common-mode amplifier biased from the reference, and were not run again. The switch-level and joined-drain studies ran on the schematic of commit 06aad79 with the former amplifier, and were not run again.
 
 Crossings
 ---------
 
-The locked corners leave out the crossings of process, supply, temperature and resistor section that the operating range allows. ``studies/crossings.toml`` adds them to the locked corners, together with sf at 3.0 V hot and cold for the reference (DR-3). The dc, edges and cmfb benches ran on the RC-extracted netlist of commit 9fef11e with ``signoff sim studies/crossings.toml dc cmfb edges -j 8``, which also runs the locked corners (README, Figures). The ranges span both states and, for the dc bench, both starts. start_spread is 0 and polarity_errors 0 at every crossing.
+The locked corners leave out the crossings of process, supply, temperature and resistor section that the operating range allows. ``studies/crossings.toml`` adds them to the locked corners, together with sf at 3.0 V hot and cold for the reference (DR-3) and the sizing's headroom corner, ss and sf at 3.0 V, 125 C and resistance low. The dc, edges and cmfb benches ran on the RC-extracted netlist of commit 7eb690b, whose output stage is sized by ``make size``, with ``signoff sim studies/crossings.toml dc cmfb edges -j 6 --samples 0``, which also runs the locked corners (README, Figures). The two headroom crossings were added after that run and ran alone with ``--corner ss_hot_low_3v0,sf_hot_low_3v0``. The ranges span both states and, for the dc bench, both starts. start_spread is 0 and polarity_errors 0 at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -19,66 +19,78 @@ The locked corners leave out the crossings of process, supply, temperature and r
      - settle (ns)
    * - ss_cold_high
      - ss, 3.0 V, -40 C, high
-     - 291.1
-     - 1247.5 to 1247.6
+     - 291.5 to 291.6
+     - 1248.1
      - 0.40
-     - 2503
+     - 2228
    * - ff_hot_low_3v0
      - ff, 3.0 V, 125 C, low
-     - 348.9 to 349.0
-     - 1246.5 to 1246.6
+     - 350.8 to 350.9
+     - 1247.5
      - 0.88
-     - 2466
+     - 2216
    * - ff_hot_high_3v0
      - ff, 3.0 V, 125 C, high
-     - 265.0
-     - 1247.5
-     - 0.86
-     - 2314
+     - 265.8 to 265.9
+     - 1248.1
+     - 0.85
+     - 2302
    * - ss_cold_low_3v6
      - ss, 3.6 V, -40 C, low
-     - 386.0 to 386.1
-     - 1247.8
+     - 386.6 to 386.7
+     - 1248.2 to 1248.3
      - 0.19
-     - 2113
+     - 1880
    * - fs_cold_high_3v0
      - fs, 3.0 V, -40 C, high
-     - 289.9
-     - 1248.2
+     - 290.3
+     - 1248.7
      - 0.43
-     - 2371
+     - 2137
    * - fs_hot_high_3v0
      - fs, 3.0 V, 125 C, high
-     - 265.3 to 265.4
-     - 1247.5 to 1247.6
+     - 266.1 to 266.2
+     - 1248.1 to 1248.2
      - 0.94
-     - 2377
+     - 2341
    * - sf_cold_low_3v6
      - sf, 3.6 V, -40 C, low
-     - 385.1
-     - 1247.7
+     - 385.7 to 385.8
+     - 1248.2
      - 0.14
-     - 2048
+     - 1794
    * - sf_hot_low_3v6
      - sf, 3.6 V, 125 C, low
-     - 351.6 to 351.7
-     - 1247.0
+     - 353.3 to 353.4
+     - 1247.6
      - 0.62
-     - 2457
+     - 2114
    * - sf_cold_3v0
      - sf, 3.0 V, -40 C, nominal
-     - 329.6
-     - 1247.1 to 1247.2
+     - 330.2
+     - 1247.8
      - 0.32
-     - 2392
+     - 2047
    * - sf_hot_3v0
      - sf, 3.0 V, 125 C, nominal
-     - 301.4 to 301.5
-     - 1246.2
+     - 302.6 to 302.7
+     - 1247.2
      - 0.85
-     - 2992
+     - 2330
+   * - ss_hot_low_3v0
+     - ss, 3.0 V, 125 C, low
+     - 352.1 to 352.3
+     - 1246.9
+     - 0.92
+     - 2404
+   * - sf_hot_low_3v0
+     - sf, 3.0 V, 125 C, low
+     - 352.3 to 352.4
+     - 1246.8
+     - 0.87
+     - 2356
 
-VOD stays inside 250 to 400 mV at every crossing, with the least margin at ff_hot_high_3v0 (265.0 mV) and the most VOD at ss_cold_low_3v6 (386.1 mV). The voltage across R_REF stays within 0.95 mV of VREF, so the PMOS pass device holds the reference at the slow-NMOS and slow-PMOS crossings (DR-3). Every start settles within 1 mV after at most 2992 ns (sf_hot_3v0), well inside the bench's 7 us and the 5000 ns of the settle row. The slow and cold crossings at 3.0 V, which needed about 12 us with the former amplifier, settle in 2503 ns (ss_cold_high) and 2371 ns (fs_cold_high_3v0).
+VOD stays inside 250 to 400 mV at every crossing, with the least margin at ff_hot_high_3v0 (265.8 mV) and the most VOD at ss_cold_low_3v6 (386.7 mV). At the headroom corner VOD is 352 mV and VOS stays within 3.3 mV of VREF, so the current sources keep control of the common mode at the most current and the least supply. The voltage across R_REF stays within 0.94 mV of VREF, so the PMOS pass device holds the reference at the slow-NMOS and slow-PMOS crossings (DR-3). Every start settles within 1 mV after at most 2404 ns (ss_hot_low_3v0), well inside the bench's 7 us and the 5000 ns of the settle row.
 
 .. list-table::
    :header-rows: 1
@@ -90,67 +102,79 @@ VOD stays inside 250 to 400 mV at every crossing, with the least margin at ff_ho
      - ugf (MHz)
      - ugf_ratio
    * - ss_cold_high
-     - 218.1
-     - 223.6
-     - 72.16
-     - 2.28
-     - 0.32
+     - 231.8
+     - 231.7
+     - 66.52
+     - 2.55
+     - 0.43
    * - ff_hot_low_3v0
-     - 271.8
-     - 280.2
-     - 72.37
-     - 1.20
-     - 0.32
+     - 273.4
+     - 278.4
+     - 67.42
+     - 1.93
+     - 0.42
    * - ff_hot_high_3v0
-     - 268.1
+     - 270.9
      - 277.2
-     - 73.15
-     - 1.77
-     - 0.30
+     - 66.39
+     - 2.02
+     - 0.44
    * - ss_cold_low_3v6
-     - 234.4
-     - 249.8
-     - 72.54
-     - 2.97
-     - 0.32
+     - 239.3
+     - 248.9
+     - 65.83
+     - 3.19
+     - 0.45
    * - fs_cold_high_3v0
-     - 211.7
-     - 208.1
-     - 74.29
-     - 2.35
-     - 0.28
+     - 223.1
+     - 217.5
+     - 68.85
+     - 2.55
+     - 0.39
    * - fs_hot_high_3v0
-     - 270.0
-     - 254.1
-     - 73.98
-     - 1.75
-     - 0.29
+     - 272.6
+     - 259.8
+     - 68.05
+     - 2.02
+     - 0.40
    * - sf_cold_low_3v6
-     - 237.1
-     - 267.7
-     - 70.53
-     - 2.94
-     - 0.35
+     - 239.1
+     - 265.4
+     - 63.12
+     - 3.14
+     - 0.51
    * - sf_hot_low_3v6
-     - 285.9
-     - 320.9
-     - 71.25
-     - 1.90
-     - 0.34
+     - 284.2
+     - 311.6
+     - 64.15
+     - 2.42
+     - 0.48
    * - sf_cold_3v0
-     - 225.1
-     - 248.5
-     - 69.18
-     - 2.22
-     - 0.38
+     - 236.4
+     - 250.6
+     - 63.08
+     - 2.65
+     - 0.51
    * - sf_hot_3v0
-     - 277.0
-     - 304.2
-     - 71.40
-     - 1.29
-     - 0.34
+     - 282.5
+     - 302.0
+     - 64.90
+     - 2.06
+     - 0.47
+   * - ss_hot_low_3v0
+     - 289.7
+     - 286.9
+     - 67.08
+     - 1.78
+     - 0.42
+   * - sf_hot_low_3v0
+     - 285.1
+     - 303.6
+     - 65.74
+     - 1.85
+     - 0.45
 
-The table gives the slower edge, the lower phase margin and the lower unity-gain frequency of the two states. The edges stay below the 400 ps stretch rows at every crossing, the slowest being the fall at sf_hot_low_3v6 (320.9 ps). The common-mode loop keeps at least 69.2 degrees (sf_cold_3v0), and its unity-gain frequency is at most 0.38 of the output pole at every crossing (DR-11). The lowest unity-gain frequency, 1.20 MHz at ff_hot_low_3v0, is 20% above the 1 MHz below which the bench's post script refuses the reading, because the integrator gain is read up to 100 kHz.
+The table gives the slower edge, the lower phase margin and the lower unity-gain frequency of the two states. The edges stay below the 400 ps stretch rows at every crossing, the slowest being the fall at sf_hot_low_3v6 (311.6 ps). The common-mode loop keeps at least 63.1 degrees (sf_cold_3v0), but its unity-gain frequency reaches 0.51 of the output pole at sf_cold_3v0 and sf_cold_low_3v6, as at sf, above the half of DR-11 (pending row ``bolvod:review:DR-11``). On the hand-sized output stage of commit 9fef11e the same crossings gave at least 69.2 degrees and at most 0.38. The lowest unity-gain frequency, 1.78 MHz at ss_hot_low_3v0, lies 78% above the 1 MHz below which the bench's post script refuses the reading, because the integrator gain is read up to 100 kHz.
 
 Mismatch at the extreme crossings
 ---------------------------------

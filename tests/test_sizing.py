@@ -46,7 +46,7 @@ def refused(kit, *words, hand=None, **changes):
         assert word in str(error.value)
 
 
-# the sink by hand
+# the sink against its formulas
 
 def test_output_current_is_vod_over_the_load_and_sense_resistors(design):
     _, sizer = design

@@ -1,6 +1,6 @@
 # bolvod
 
-Bolvod is a gm/ID and mismatch sizing tool for analog blocks on SKY130. It is proved on `lvds_tx`, a switchable-current-source LVDS transmitter on the 3.3 V devices `nfet_g5v0d10v5`, `pfet_g5v0d10v5` and `res_high_po`, used as the serial output port of a microcontroller. The transmitter is drawn, laid out and signed off here. Of the tool, the gm/ID tables of both devices and their lookup exist (gm/ID tables and lookup), the netlist is written from a size table and a template (Size table and netlist), and the sizing step sizes the output stage from the specification file `specs/lvds_tx.yaml`, with Pelgrom sigmas and a trust check of its predictions against ngspice (Specification file and sizing). The tool sizes the sink MS with its diode MD and the swing buffer's bias device xmbn, the current sources MC1 and MC2 and the switches MP1, MP2, MN1 and MN2. The reference, the common-mode loop, the rest of the swing buffer and the pre-driver keep sizes chosen by hand from the budgets of the architecture and short simulations.
+Bolvod is a gm/ID and mismatch sizing tool for analog blocks on SKY130. It is proved on `lvds_tx`, a switchable-current-source LVDS transmitter on the 3.3 V devices `nfet_g5v0d10v5`, `pfet_g5v0d10v5` and `res_high_po`, used as the serial output port of a microcontroller. The transmitter is drawn, laid out and signed off here. Of the tool, the gm/ID tables of both devices and their lookup exist (gm/ID tables and lookup), the netlist is written from a size table and a template (Size table and netlist), and the sizing step sizes the output stage from the specification file `specs/lvds_tx.yaml`, with Pelgrom sigmas and a trust check of its predictions against ngspice (Specification file and sizing). The tool sizes the sink MS with its diode MD and the swing buffer's bias device xmbn, the current sources MC1 and MC2 and the switches MP1, MP2, MN1 and MN2. The reference, the common-mode loop, the rest of the swing buffer and the pre-driver keep the sizes marked hand in the size table, which were set from the budgets of the architecture and short simulations rather than by the tool.
 
 ## The transmitter
 
@@ -51,29 +51,31 @@ The sign-off is `signoff run signoff/lvds_tx.toml`. Its last line is the verdict
 
 ## Figures
 
-The figures below come from `signoff sim studies/crossings.toml dc cmfb edges -j 8` on the RC-extracted netlist of commit 9fef11e, which runs the benches of `signoff run` at the locked corners beside the crossings (Studies, Crossings). Each bench runs in both states, and the dc bench from both starts. The states and starts agree within 0.04 mV, 0.2 ps, 0.06 degrees and 0.8% of the unity-gain frequency, so each figure is given once: the lower vod and vos, the lower phase margin and unity-gain frequency, the higher ugf_ratio and the slower edge. The dc figures are in mV and settle in ns.
+The figures below come from the `signoff run` of the CI run of commit 7eb690b (CI), on the RC-extracted netlist of the output stage that `make size` sizes. Each bench runs in both states, and the dc bench from both starts. The states and starts agree within 0.06 mV, 0.2 ps, 0.03 degrees and 0.4% of the unity-gain frequency, so each figure is given once: the lower vod and vos, the lower phase margin and unity-gain frequency, the higher ugf_ratio and the slower edge. The dc figures are in mV and settle in ns. The crossings ran on the same commit outside CI (Studies, Crossings).
 
 | Corner | vod | vos | delta_vod | delta_vos | start_spread | vref_error | settle | polarity_errors |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 320.11 | 1247.64 | -0.03 | 0.025 | 0 | 0.46 | 2308 | 0 |
-| ss_hot | 266.48 | 1246.87 | -0.04 | 0.010 | 0 | 0.90 | 2815 | 0 |
-| ff_cold | 383.50 | 1248.29 | -0.04 | 0.040 | 0 | 0.16 | 1997 | 0 |
-| sf | 320.42 | 1247.30 | -0.03 | 0.025 | 0 | 0.42 | 2353 | 0 |
-| fs | 319.78 | 1247.98 | -0.03 | 0.025 | 0 | 0.51 | 2272 | 0 |
+| tt | 320.73 | 1248.16 | -0.04 | 0.030 | 0 | 0.46 | 2049 | 0 |
+| ss_hot | 267.31 | 1247.56 | -0.05 | 0.015 | 0 | 0.90 | 2430 | 0 |
+| ff_cold | 384.10 | 1248.75 | -0.06 | 0.040 | 0 | 0.16 | 1756 | 0 |
+| sf | 321.09 | 1247.86 | -0.04 | 0.030 | 0 | 0.42 | 2090 | 0 |
+| fs | 320.36 | 1248.47 | -0.04 | 0.030 | 0 | 0.51 | 2051 | 0 |
 
-VOD is centred at 320 mV at tt, which leaves 4.5 mV inside the project's own row `vod_centre` (262 to 388 mV) at both ss_hot and ff_cold. settle is the latest time, over both starts and both states, after which VOD and VOS stay within 1 mV of their settled levels, against 5000 ns in the row `settle`. In the 40 mismatch samples at tt, vod lies between 315.45 and 323.39 mV and vos between 1226.0 and 1263.7 mV. The mean minus and plus three sigma of delta_vos are -2.28 and 2.32 mV, and those of delta_vod -0.049 and -0.011 mV.
+VOD lies at 320.7 mV at tt, which leaves 5.3 mV inside the project's own row `vod_centre` (262 to 388 mV) at ss_hot and 3.9 mV at ff_cold. settle is the latest time, over both starts and both states, after which VOD and VOS stay within 1 mV of their settled levels, against 5000 ns in the row `settle`. In the 40 mismatch samples at tt, vod lies between 316.42 and 325.77 mV and vos between 1230.7 and 1267.4 mV. The mean minus and plus three sigma of delta_vos are -2.26 and 2.33 mV, and those of delta_vod -0.069 and -0.020 mV.
 
 The cmfb bench reads the common-mode loop from a 10 uA step into each output, and the edges bench the 20 to 80% edges of a 1010 pattern at 100 Mb/s into 100 ohm and 2 pF a side. `phase_margin`, `rise` and `fall` are stretch rows, and the project's own row `cmfb_phase_margin` holds the phase margin at 60 degrees or more. `ugf_ratio` is the loop's unity-gain frequency over the output pole, to be below 0.5 (DR-11).
 
 | Corner | phase_margin (degrees) | ugf (MHz) | ugf_ratio | rise (ps) | fall (ps) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 71.89 | 2.388 | 0.327 | 245.9 | 258.7 |
-| ss_hot | 72.48 | 1.649 | 0.316 | 278.2 | 277.5 |
-| ff_cold | 71.96 | 2.905 | 0.326 | 231.0 | 251.1 |
-| sf | 70.51 | 2.358 | 0.354 | 250.2 | 279.6 |
-| fs | 73.56 | 2.392 | 0.295 | 241.8 | 240.8 |
+| tt | 64.71 | 2.615 | 0.473 | 251.0 | 260.2 |
+| ss_hot | 65.99 | 2.099 | 0.445 | 283.9 | 281.8 |
+| ff_cold | 64.88 | 3.080 | 0.469 | 234.3 | 249.6 |
+| sf | 62.88 | 2.608 | 0.512 | 255.6 | 277.9 |
+| fs | 67.01 | 2.606 | 0.424 | 246.7 | 244.0 |
 
-The edges meet the 400 ps stretch rows and the loop meets 60 degrees at every corner. The layout's bounding box is 47947 um2, against the 30000 um2 stretch row (`bolvod:layout:area`).
+The edges meet the 400 ps stretch rows and the loop meets 60 degrees at every corner. With the hand-sized output stage of commit e13cc41 the margin was 70.5 to 73.6 degrees and ugf_ratio 0.30 to 0.35. The tool's sink, at L = 4 um, has more output resistance than the hand sink at 6 um, which raises the loop gain and lowers the output pole, so ugf_ratio now passes 0.5 at sf (`bolvod:review:DR-11`). The layout's bounding box is 47947 um2, against the 30000 um2 stretch row (`bolvod:layout:area`).
+
+The trust check of the same CI run (`make trust`) compares the tool's tt predictions of the nine sized devices with the operating point of the committed schematic. The worst differences are +0.08% in ID (xms), +0.34% in gm (xmn1) and -0.10% in VDSsat (xmn1), against the 10% bound. The predicted sigma of I_OUT / I_OUT, 0.629%, gives 2.015 mV of VOD, and the 40 mismatch samples of the dc bench gave 2.159 mV, a ratio of 0.933 against the bounds 1/1.5 and 1.5.
 
 ## Layout
 
@@ -81,27 +83,29 @@ The edges meet the 400 ps stretch rows and the loop meets 60 degrees at every co
 
 ## CI
 
-`.ci/run` was timed on a clean clone of commit 73a7253, pinned to two cores with `taskset -c 0,1` and with an empty HOME. For its first four minutes a `signoff run` of three faults in another folder used the machine's other six cores, which were idle after that. The whole run took 1528 s. `signoff run` runs the benches in parallel, so the bench rows overlap. Each bench's time runs from its first deck to its last log.
+`.ci/run` was timed on a clean clone of commit 7eb690b, pinned to two cores with `taskset -c 0,1` and with an empty HOME. For its first 20 minutes `signoff sim` runs of the crossings study in another folder used the machine's other six cores, which were nearly idle after that. The whole run took 1653 s. `signoff run` runs the benches in parallel, so the bench rows overlap. Each bench's time runs from its first deck to its last log.
 
 | Step | Time |
 | --- | --- |
-| Install (the packages were already on the machine) | 22 s |
-| gm/ID tables, 2 devices at 5 corners (10 tables, 174.6 MB) | 56 s |
-| Netlist | 0 s |
+| Install (the packages were already on the machine) | 21 s |
+| gm/ID tables, 2 devices at 7 corners (14 tables), the resistor table and the Pelgrom fits | 98 s |
+| Sizing (3.2 s of it the sizing itself) | 4 s |
+| Netlist, which sizes again | 4 s |
 | Layout | 7 s |
-| Tests | 51 s |
-| `signoff run`: DRC, LVS and extraction | 15, 7 and 26 s |
-| `signoff run`: dc at 5 corners and 40 mismatch samples | about 333 s |
-| `signoff run`: edges at 5 corners | about 221 s |
-| `signoff run`: cmfb at 5 corners | about 172 s |
-| `signoff run`: all benches together | 662 s |
-| `signoff run`: the seven planted faults | 729 s |
+| Tests | 73 s |
+| `signoff run`: DRC, LVS and extraction | 13, 7 and 26 s |
+| `signoff run`: dc at 5 corners and 40 mismatch samples | about 353 s |
+| `signoff run`: edges at 5 corners | about 199 s |
+| `signoff run`: cmfb at 5 corners | about 156 s |
+| `signoff run`: all benches together | 663 s |
+| `signoff run`: the eight planted faults | 778 s |
+| Trust check | 5 s |
 
-A dc run of the extracted netlist took 12 to 33 s in that run. The earlier run of commit ab658ff, with the same design but with studies running on the other six cores, took 3042 s in all and 29 to 85 s for a dc run. The faults run in parallel, and sense_short, which samples mismatch 40 times, sets their time (579 s). The two faults of the rebuilt check take 2 s each.
+A dc run of the extracted netlist took 11 to 31 s in that run. The faults run in parallel, and sense_short, which samples mismatch 40 times, sets their time (658 s). The three faults of the rebuilt checks take 2 to 6 s each.
 
 Every ngspice run uses one thread and the KLU solver, which halved the time of a transient on the extracted netlist. The dc bench integrates with gear at steps of at most 200 ns, the edges bench steps at most 25 ps and the cmfb bench 2 ns. Against the trapezoidal rule at 50 ns, 10 ps and 1 ns on the extracted netlist, these moved the settled levels by at most 0.05 mV at the locked corners, the edges at tt by at most 0.4 ps and the phase margin at tt by 0.02 degrees (single runs outside CI). With the former common-mode amplifier, the trapezoidal rule at 200 ns left the start from VDD 1.35 mV off at 10 us at sf, 3.0 V, -40 C, and gear 0.07 mV. The dc and edges benches give Newton's method a starting guess of the operating point (`benches/nodeset.inc`). Without it ngspice needs some 450 iterations of gmin stepping for each operating point of the extracted netlist. At tt one dc run of the former design then took 24 s on one core, against 71 s before these changes. At the other corners the guess misses and gmin stepping still runs.
 
 ## Open items
 
-`signoff/pending` lists everything that is not met or not built, a row each. The three eye400 rows fail because the eye bench does not exist yet. The rows starting with `bolvod:` are the tool's and the studies' own, and `signoff` does not read them. Note that `signoff` refuses a pending row under which nothing fails, and a stretch row that misses does not fail. The stretch rows whose benches are missing (eye_width, vos_pp, eye_height_600, bit_errors_600) therefore appear only in the `bolvod:prbs` row, and the one stretch miss, area, in `bolvod:layout:area`.
+`signoff/pending` lists everything that is not met or not built, a row each. The three eye400 rows fail because the eye bench does not exist yet. The rows starting with `bolvod:` are the tool's and the studies' own. `signoff` does not read them, and `make trust` lists a trust miss that one of them matches instead of failing on it. Note that `signoff` refuses a pending row under which nothing fails, and a stretch row that misses does not fail. The stretch rows whose benches are missing (eye_width, vos_pp, eye_height_600, bit_errors_600) therefore appear only in the `bolvod:prbs` row, and the one stretch miss, area, in `bolvod:layout:area`.
 
