@@ -2,10 +2,14 @@
 
 Seen from the outputs, the loop is an admittance K/s in parallel with the open-loop
 common-mode output admittance Y, so a common-mode current step meets Z = 1/(Y + K/s).
-Z is the ratio of the Fourier transforms of the recorded response and drive. Well below
-crossover K/s dominates and gives K, then Y = 1/Z - K/s and the loop gain is
-L = K/(sY) = KZ/(s - KZ). The unity-gain frequency and the phase margin are read from L
-as from a loop-broken AC analysis. The output pole is the conductance over the
+Z is the ratio of the Fourier transforms of the recorded response and drive. Below
+crossover K/s dominates, so -w Im(1/Z) = K - w Im(Y) is flat at K. It falls at low
+frequency, where the amplifier's own pole turns the integrator into K/(s + p), and at high
+frequency, where the output capacitance takes over. K is the top of that plateau, which
+must stay within K_SPREAD of it over at least K_WIDTH in frequency, so the band follows
+the loop and a slow corner is read as well as a fast one. Then Y = 1/Z - K/s and the loop
+gain is L = K/(sY) = KZ/(s - KZ). The unity-gain frequency and the phase margin are read
+from L as from a loop-broken AC analysis. The output pole is the conductance over the
 capacitance of the outputs at crossover, so ugf_ratio is the ratio of the imaginary to
 the real part of Y there.
 
@@ -37,11 +41,10 @@ LINE = re.compile(r"^response din (?P<din>[01]) file (?P<file>\S+)\s*$")
 STATES = {"1": "high", "0": "low"}
 COLUMNS = ["time", "cm", "drive"]
 
-# K is read between the amplifier's dominant pole and the output pole-zero pair
-K_BAND = (30e3, 100e3)
-K_SPREAD = 0.02
-LOWEST_UGF = 1e6
-FREQUENCIES = [K_BAND[0] * 10 ** (step / 50) for step in range(177)]
+# K is read on the plateau between the amplifier's own pole and the output pole
+K_SPREAD = 0.01
+K_WIDTH = math.sqrt(10)
+FREQUENCIES = [1e3 * 10 ** (step / 50) for step in range(251)]
 
 
 class BenchError(Exception):
@@ -113,34 +116,59 @@ def unwrapped(values):
     return phases
 
 
-def impedance_figures(frequencies, impedance):
-    """Unity-gain frequency (Hz), phase margin (degrees) and its ratio to the output pole,
-    from the closed-loop common-mode impedance at rising frequencies."""
-    omegas = [2 * math.pi * frequency for frequency in frequencies]
+def plateau(frequencies, estimates):
+    """K, the highest estimate, and the band around it in which no estimate is K_SPREAD below.
 
-    estimates = [-omega * (1 / z).imag for omega, z, frequency
-                 in zip(omegas, impedance, frequencies) if K_BAND[0] <= frequency <= K_BAND[1]]
-    if not estimates:
-        raise BenchError("no frequency in the K band")
-    gain = sum(estimates) / len(estimates)
+    The band's edges are interpolated on log frequency, and an edge that reaches the end of
+    the frequencies is taken there.
+    """
+    top = max(range(len(estimates)), key=lambda index: estimates[index])
+    gain = estimates[top]
     if gain <= 0:
         raise BenchError("the loop does not oppose the step")
-    if (max(estimates) - min(estimates)) / gain > K_SPREAD:
-        raise BenchError("the loop admittance is not an integrator below crossover")
+    floor = (1 - K_SPREAD) * gain
+    low = high = top
+    while low > 0 and estimates[low - 1] >= floor:
+        low -= 1
+    while high < len(estimates) - 1 and estimates[high + 1] >= floor:
+        high += 1
+    if high == len(estimates) - 1:
+        raise BenchError("the loop admittance stays an integrator up to the last frequency")
+
+    def edge(inside, outside):
+        if outside < 0:
+            return frequencies[inside]
+        fraction = (estimates[inside] - floor) / (estimates[inside] - estimates[outside])
+        return frequencies[inside] * (frequencies[outside] / frequencies[inside]) ** fraction
+
+    band = (edge(low, low - 1), edge(high, high + 1))
+    width = band[1] / band[0]
+    if width < K_WIDTH:
+        raise BenchError(f"the loop admittance is an integrator within {K_SPREAD:.0%} over a "
+                         f"factor of {width:.2f} only, from {band[0] / 1e3:.1f} to "
+                         f"{band[1] / 1e3:.1f} kHz")
+    return gain, band
+
+
+def reading(frequencies, impedance):
+    """Unity-gain frequency (Hz), phase margin (degrees), its ratio to the output pole and the
+    width of the K plateau, from the closed-loop common-mode impedance at rising frequencies."""
+    omegas = [2 * math.pi * frequency for frequency in frequencies]
+
+    estimates = [-omega * (1 / z).imag for omega, z in zip(omegas, impedance)]
+    gain, band = plateau(frequencies, estimates)
 
     loop = [gain * z / (1j * omega - gain * z) for omega, z in zip(omegas, impedance)]
     magnitudes = [abs(value) for value in loop]
     phases = unwrapped(loop)
     crossing = next((i for i in range(1, len(loop))
-                     if frequencies[i - 1] > K_BAND[1] and magnitudes[i - 1] >= 1 > magnitudes[i]),
+                     if frequencies[i - 1] > band[1] and magnitudes[i - 1] >= 1 > magnitudes[i]),
                     None)
     if crossing is None:
         raise BenchError("the loop gain does not fall through 1")
     fraction = math.log(magnitudes[crossing - 1]) / math.log(
         magnitudes[crossing - 1] / magnitudes[crossing])
     ugf = frequencies[crossing - 1] * (frequencies[crossing] / frequencies[crossing - 1]) ** fraction
-    if ugf < LOWEST_UGF:
-        raise BenchError(f"unity-gain frequency {ugf / 1e6:.3f} MHz is too close to the K band")
     margin = 180 + phases[crossing - 1] + fraction * (phases[crossing] - phases[crossing - 1])
 
     # Y is interpolated to the crossing on log frequency like the phase
@@ -149,28 +177,36 @@ def impedance_figures(frequencies, impedance):
     at_ugf = before + fraction * (after - before)
     if at_ugf.real <= 0 or at_ugf.imag <= 0:
         raise BenchError(f"the output admittance {at_ugf:.3g} S at crossover is not an RC")
-    return ugf, margin, at_ugf.imag / at_ugf.real
+    return {"ugf": ugf, "margin": margin, "ratio": at_ugf.imag / at_ugf.real,
+            "width": band[1] / band[0]}
+
+
+def impedance_figures(frequencies, impedance):
+    """Unity-gain frequency (Hz), phase margin (degrees) and its ratio to the output pole."""
+    figures = reading(frequencies, impedance)
+    return figures["ugf"], figures["margin"], figures["ratio"]
 
 
 def loop_figures(times, levels, drives):
-    """Unity-gain frequency (Hz), phase margin (degrees) and its ratio to the output pole."""
+    """The reading of a recorded response to the current step."""
     check_response(times, levels, drives)
     response = transform(times, levels)
     drive = transform(times, drives)
     impedance = [v / i for v, i in zip(response, drive)]
-    return impedance_figures(FREQUENCIES, impedance)
+    return reading(FREQUENCIES, impedance)
 
 
 def figures(files):
     rows = []
     for state in ("high", "low"):
         try:
-            ugf, margin, ratio = loop_figures(*read_response(files[state]))
+            figures = loop_figures(*read_response(files[state]))
         except BenchError as error:
             raise BenchError(f"din {state}: {error}") from None
-        rows.append(("phase_margin", margin))
-        rows.append(("ugf_mhz", ugf / 1e6))
-        rows.append(("ugf_ratio", ratio))
+        rows.append(("phase_margin", figures["margin"]))
+        rows.append(("ugf_mhz", figures["ugf"] / 1e6))
+        rows.append(("ugf_ratio", figures["ratio"]))
+        rows.append(("k_width", figures["width"]))
     return rows
 
 

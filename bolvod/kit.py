@@ -77,12 +77,36 @@ def ngspice_version():
     return found.group(1)
 
 
+# ngspice's own defaults, written out so that every run states its limits
+ITERATION_LIMITS = ".options itl1=100 itl2=50 itl4=10\n"
+
+# when gmin and source stepping fail, ngspice 45 falls back on a transient op that no
+# iteration or point limit bounds. Its step of 0 switches it off, so such an op fails the run,
+# and the three flags keep direct iteration and both steppings on, as by default.
+NO_TRANSIENT_OP = "optran 1 1 1 0 1u 0\n"
+
+FAILURE = re.compile(
+    r"^\s*(?:Error|Fatal)\b.*|error on line.*|timestep too small|simulation\(s\) aborted",
+    re.M | re.I,
+)
+
+
+def failure(output):
+    """What in an ngspice output shows that the run did not finish, or None."""
+    limit = re.search(r"condition met: stop\s+after (\d+)", output)
+    if limit:
+        return f"stopped at its limit of {limit[1]} time points"
+    found = FAILURE.search(output)
+    return found[0].strip() if found else None
+
+
 def run_ngspice(deck, workdir, timeout=1800):
-    """Runs one deck in batch mode in its own folder, with the kit's init and one thread."""
+    """Runs one deck in batch mode in its own folder, with the kit's init, one thread and the limits."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(spinit() + "set num_threads=1\n")
-    (workdir / "deck.sp").write_text(deck)
+    (workdir / ".spiceinit").write_text(spinit() + "set num_threads=1\n" + NO_TRANSIENT_OP)
+    title, _, body = deck.partition("\n")
+    (workdir / "deck.sp").write_text(f"{title}\n{ITERATION_LIMITS}{body}")
     try:
         result = subprocess.run(
             ["ngspice", "-b", "deck.sp"], cwd=workdir, capture_output=True, text=True,
@@ -94,7 +118,7 @@ def run_ngspice(deck, workdir, timeout=1800):
         raise KitError(f"ngspice ran past {timeout} s in {workdir}") from None
     output = result.stdout + result.stderr
     (workdir / "ngspice.log").write_text(output)
-    if result.returncode != 0 or re.search(r"^\s*(Error|Fatal)|error on line", output, re.M | re.I):
+    if result.returncode != 0 or failure(output):
         tail = "\n".join(output.splitlines()[-20:])
         raise KitError(f"ngspice failed in {workdir}:\n{tail}")
     return output

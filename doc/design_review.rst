@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Two readings of the plan and the specification, made before any design work, found the cases below: DR-1 to DR-12 in the first and R2-1 to R2-3 in the second. R3-1 to R3-4 come from a reading of the landed block with short ngspice runs on the schematic and from a random draw of single-device faults run with the dc bench. R4-1 to R4-4 come from a paper review of the common-mode amplifier of R3-1 against the specification, made from the plan of that change and the specification alone. Each is listed with the fix the design carries and the test or run that covers it. A finding whose test does not exist yet stands in ``signoff/pending`` under the row named here.
+Two readings of the plan and the specification, made before any design work, found the cases below: DR-1 to DR-12 in the first and R2-1 to R2-3 in the second. R3-1 to R3-4 come from a reading of the landed block with short ngspice runs on the schematic and from a random draw of single-device faults run with the dc bench. R4-1 to R4-4 come from a paper review of the common-mode amplifier of R3-1, made from the plan of that change and the specification alone. R5-1 to R5-4 come from a clean clone of commit e0b57a6, whose runs, tests and documents were read against the specification and the plan, with short ngspice runs at corners outside the crossing list. Each is listed with the fix the design carries and the test or run that covers it. A finding whose test does not exist yet stands in ``signoff/pending`` under the row named here.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +55,8 @@ Two readings of the plan and the specification, made before any design work, fou
    * - DR-9
      - low
      - The whole common-mode loop lies inside the cell, so a bench cannot break it, and injecting at VREF measures the side path through the sink.
-     - The cmfb bench injects a common-mode current step into both outputs and reads the phase margin from the damping.
-     - The cmfb bench at every locked corner in ``signoff run``, and ``studies/loop_ac.py``, which breaks the loop on the schematic (Studies, Common-mode loop). ``tests/test_loop_ac.py`` runs both at tt, holds the bench within 1 degree and 5% of the study's reading of the closed-loop impedance, and requires the broken loop's margin to be no more than 1 degree below the bench's.
+     - The cmfb bench injects a common-mode current step into both outputs and reads the loop gain from the closed-loop impedance.
+     - The cmfb bench at every locked corner in ``signoff run``, and ``studies/loop_ac.py``, which breaks the loop on the schematic (Studies, Common-mode loop). ``tests/test_loop_ac.py`` runs both at tt and ff_cold, holds the bench within 1 degree and 5% of the study's reading of the closed-loop impedance and the broken loop's margin within 5 degrees of the bench's, and requires the broken loop's margin to be no more than 1 degree below the bench's (R5-2). On the schematic of the compensation with xrz of 16 um and xcc of 10 fingers, the broken loop's margin lies 0.6 degrees above the bench's at tt and 1.1 above at ff_cold.
    * - DR-10
      - low
      - Bridge devices sized at ss_hot miss their tt operating point by design, which hides a real lookup error in the trust check.
@@ -65,8 +65,8 @@ Two readings of the plan and the specification, made before any design work, fou
    * - DR-11
      - low
      - With the unity-gain frequency at a third of the output pole and a further pole just above it, the phase margin is about 54 degrees.
-     - The unity-gain frequency stays below half the output pole at every corner, and other poles lie at least 1.6 times above it.
-     - ``cmfb.ugf_ratio`` of the cmfb bench, printed at every locked corner in ``signoff run``, and the project's own row ``cmfb_phase_margin`` (at least 60 degrees). On the RC-extracted netlist of commit 9fef11e, ugf_ratio lies between 0.28 and 0.38 and the margin between 69.2 and 74.3 degrees at the locked corners and the crossings (Studies, Crossings). With the former amplifier, in the signoff run of commit 06aad79, ugf_ratio lay between 0.51 and 0.71. With the output stage that ``make size`` sizes, the sink at L = 4 um instead of 6 um has about 18% more output resistance at tt, which raises the loop gain and lowers the output pole alike, and MP1 and MP2 are half as wide again. In a ``signoff run`` of that design outside CI, ugf_ratio lay between 0.42 (fs) and 0.51 (sf) and the margin between 62.9 and 67.0 degrees, so the unity-gain frequency is no longer below half the output pole at sf. In a second such run with a compensation capacitor 25% larger (xcc of 10 fingers), the margin at sf rose by 0.4 degrees and ugf_ratio fell by 0.008 only, since crossover lies above the zero of xrz and xcc. Pending row ``bolvod:review:DR-11``.
+     - The unity-gain frequency stays below half the output pole at every corner, and other poles lie at least 1.6 times above it. After the output stage was sized by ``make size`` (commit 7eb690b), the sink at L = 4 um had about 18% more output resistance than the hand sink at 6 um, and ugf_ratio reached 0.51 at sf. The series resistor xrz of the compensation is now 16 um long instead of 12 um, and xcc has 10 fingers instead of 8. The bench counts the proportional part of the loop admittance that xrz gives in the output admittance, so the longer xrz raises the conductance that sets the output pole, and the larger xcc lowers the crossover.
+     - The project's own row ``cmfb_ugf_ratio`` (figure ``cmfb.ugf_ratio``, at most 0.5) and ``cmfb_phase_margin`` (at least 60 degrees) at every locked corner in ``signoff run`` (README, Figures). In the crossings study on the extracted netlist, ugf_ratio lies between 0.32 and 0.42 and the margin between 67.5 and 72.3 degrees at the locked corners and the crossings (Studies, Crossings). With the former compensation on the same output stage, ugf_ratio lay between 0.42 and 0.51 and the margin between 62.9 and 67.0 degrees at the locked corners.
    * - DR-12
      - low
      - For the 5 V devices the kit's ``sf`` is a fast NMOS and ``fs`` a slow one, so a crossing list of ss and ff misses the slowest NMOS.
@@ -90,7 +90,7 @@ Two readings of the plan and the specification, made before any design work, fou
    * - R3-1
      - high
      - The common-mode amplifier's tail was fed from a resistor to VDD and carried 0.40 to 1.59 uA over the corners, so the loop's unity-gain frequency spanned 2.3 to 8.8 MHz and its phase margin fell below 60 degrees at 7 of 12 corners. About 1 uA slewed the 4.75 pF on the MC gate so slowly that a start from VDD took 12 us at the slow and cold crossings.
-     - The amplifier's two tails are a copy of the reference current, and a resistor between the sources of its input pair keeps its transconductance near 3 uS, so the tails slew the MC gate without raising the loop gain. A resistor in series with the compensation capacitor puts a zero near crossover, and a clamp limits how far the gate falls after a start with the outputs low. The reference amplifier's tail stays on the resistor path (DR-3).
+     - The amplifier's two tails are a copy of the reference current, and a resistor between the sources of its input pair keeps its transconductance near 4.5 uS at tt, so the tails slew the MC gate without raising the loop gain. A resistor in series with the compensation capacitor puts a zero near crossover, and a clamp limits how far the gate falls after a start with the outputs low. The reference amplifier's tail stays on the resistor path (DR-3).
      - The rows ``cmfb_phase_margin`` (at least 60 degrees, binding) and ``settle`` (at most 5000 ns) at every locked corner in ``signoff run``, and the crossings study with both figures at every crossing (Studies, Crossings). ``tests/test_dc_post.py`` holds the settle measurement: a start that settles just inside and one just outside the averaged window, a start that never settles, and the latest start in both orders.
    * - R3-2
      - medium
@@ -106,7 +106,7 @@ Two readings of the plan and the specification, made before any design work, fou
      - medium
      - With MP1 and MN1 on one gate net and MP2 and MN2 on the other, no NMOS switch conducts for a moment at every falling DIN edge, and the sink drain fell to 0.39 V at ss, 3.0 V, -40 C, resistors high, below the saturation voltage of MS.
      - The pre-driver gives each switch its own gate and times both pairs make-before-break.
-     - ``studies/transitions.py`` at tt, ss_hot, ss_cold_high and ff_cold on the schematic of commit 9fef11e. The lowest sink drain is 920 mV at ss_hot and 972 mV at ss_cold_high, at least 315 mV above the saturation voltage of MS (Studies, Data at 400 Mb/s).
+     - ``studies/transitions.py`` at tt, ss_hot, ss_cold_high and ff_cold on the schematic of the compensation with xrz of 16 um and xcc of 10 fingers. The lowest sink drain is 893 mV at ss_hot and 959 mV at ss_cold_high, at least 400 mV above the saturation voltage of MS (Studies, Data at 400 Mb/s). On the schematic of commit 9fef11e it was 920 and 972 mV.
    * - R4-1
      - high
      - The cmfb bench reads the loop as an integrator in parallel with the output admittance, so above the series zero it cannot see the gain margin, a second crossover or poles far above crossover.
@@ -116,16 +116,36 @@ Two readings of the plan and the specification, made before any design work, fou
      - high
      - Above the zero the compensation capacitor sits behind xrz, so the data edges move the MC gate and the source current, and no bench with data at speed exists yet.
      - Not changed. The eye400 bench waits for the PRBS7 source.
-     - ``studies/transitions.py`` at ss_hot on the schematic of commit 9fef11e, with and without xrz: the source current moves by -0.68 to +3.10% with it and -0.42 to +2.08% without, and the common mode by 103.3 and 103.2 mV pp (Studies, Data at 400 Mb/s). Pending row ``bolvod:review:DR-1``.
+     - ``studies/transitions.py`` at ss_hot on the schematic of commit 9fef11e, with and without xrz: the source current moves by -0.68 to +3.10% with it and -0.42 to +2.08% without, and the common mode by 103.3 and 103.2 mV pp. On the schematic of the compensation with xrz of 16 um and xcc of 10 fingers, the source current moves by -1.04 to +2.34% at tt, ss_hot, ss_cold_high and ff_cold, and the common mode by at most 59 mV pp (Studies, Data at 400 Mb/s). Pending row ``bolvod:review:DR-1``.
    * - R4-3
      - high
      - Every bench starts with the biases settled, so a power-up from 0 V, in which ``pbias`` rises with VDD before the reference current flows and the clamp may act on the MC gate, is never run.
-     - None needed so far: every power-up run settles at the levels of the dc bench.
-     - ``python3 studies/powerup.py CORNER`` ramps VDD, with DIN tied to it, in 1 us and in 100 us with VREF rising alongside, and in 1 us with VREF 5 us later. At tt, ss_hot, ff_cold, ss_cold_high, ff_hot_low_3v0, sf_cold_low_3v6 and fs_cold_high_3v0 on the schematic of commit 9fef11e, every case settles within 1 mV of the dc bench's levels at most 4.54 us after the last ramp (Studies, Power-up). ``tests/test_powerup.py`` holds its settle measurement.
+     - None needed so far: every power-up run settles at the levels of the dc bench at its corner.
+     - ``python3 studies/powerup.py CORNER`` ramps VDD, with DIN tied to it, in 1 us and in 100 us with VREF rising alongside, and in 1 us with VREF 5 us later. At tt, ss_hot, ff_cold, ss_cold_high, ff_hot_low_3v0, sf_cold_low_3v6, fs_cold_high_3v0 and both headroom crossings, on the schematic of the compensation with xrz of 16 um and xcc of 10 fingers, every case settles at most 4.63 us after the last ramp, at levels within 0.01 mV of the dc bench's on the schematic at the same corner (Studies, Power-up). On the schematic of commit 9fef11e the same cases at the first seven corners settled within 4.54 us, and only tt was compared with the dc bench. ``tests/test_powerup.py`` holds its settle measurement.
    * - R4-4
      - medium
      - At ss and -40 C the tails of the amplifier have the least headroom, and mismatch was sampled only at tt and at the two crossings that set VOD's extremes.
      - Not changed.
      - 40 mismatch samples at ss_cold_high on the extracted netlist of commit 9fef11e: vos 1223.7 to 1265.5 mV, against 1226.0 to 1263.7 mV at tt, and settle 2482 to 2531 ns (Studies, Mismatch at the extreme crossings), beside the dc and cmfb benches at that crossing (Studies, Crossings).
+   * - R5-1
+     - high
+     - At ss and sf, 3.0 V, 125 C, resistors low, the slow PMOS carries the most current (I_OUT about 3.56 mA) at the least supply. On the hand-sized output stage of commit e0b57a6, MC1 had 0.52 V against a VDSsat of 0.675 V there (0.51 against 0.666 V at sf), its gain fell, and on the extracted netlist the cmfb bench read a crossover of 0.70 MHz, which its post script refused because it read the integrator gain between fixed frequencies of 30 and 100 kHz. The binding row ``cmfb_phase_margin`` had no figure at two corners inside the operating range.
+     - That crossing is the headroom corner of ``specs/lvds_tx.yaml``, at which ``make size`` sizes MC1, MC2, MP1 and MP2 to keep VDSsat plus 100 mV (commit 7eb690b, Specification file and sizing). The post script now takes the integrator gain from the top of the plateau of -w Im(1/Z) and requires it within 1% over a factor of sqrt(10), so its band follows the loop and no crossover floor is left. Both corners are crossings of ``studies/crossings.toml``. The project's own row ``cmfb_ugf_ratio`` holds DR-11's limit.
+     - The crossings study on the extracted netlist with dc, cmfb and edges at both corners, where no reading is refused, the lowest crossover is 1.46 MHz (ss_hot_low_3v0) and the narrowest plateau 10.8 (Studies, Crossings). ``studies/levels.py`` at every corner and crossing, where MC1 keeps 142 mV above its VDSsat at sf_hot_low_3v0 and 149 mV at ss_hot_low_3v0 (Studies, Switch levels). ``tests/test_cmfb_post.py`` holds a loop with the crossover, margin and plateau of ss_hot_low_3v0, loops 3% either side of the plateau's limit and of the lowest crossover that settles within the bench's record, which must fail below, and the plateau around the highest estimate in both orders.
+   * - R5-2
+     - medium
+     - Commit 9fef11e replaced the check of commit fb16464, that the broken loop's margin is no more than 1 degree below the bench's, by a two-sided band. The one-sided check failed on that design (2.9 degrees below at tt and 5.0 at ff_cold on the schematic), and the miss was listed nowhere.
+     - The one-sided check is back beside the band of 5 degrees, and both run at tt and ff_cold. With the compensation of DR-11 the broken loop's margin lies above the bench's at both corners, so the check is a plain test and no pending row is left.
+     - ``tests/test_loop_ac.py`` (``test_broken_loop_margin_not_below_the_bench`` and ``test_broken_loop_margin_follows_the_bench``, at tt and ff_cold): 76.10 against 75.47 degrees at tt and 77.12 against 76.01 at ff_cold on the schematic (Studies, Common-mode loop).
+   * - R5-3
+     - medium
+     - Tests that could not fail or missed their limits. The edges test compared readings with the sign-off's own rise and fall limits, and its window of 125 to 500 ps let a doubled rise pass. The minimum counts of the edges, dc and cmfb post scripts and the tables' refusal of non-finite or non-positive data had no case just past them, and ``studies/overlap.py`` had no test. A comment of the hand VOD test claimed a catch that its band cannot make. The dc and edges fixtures came from an earlier design with no note of their run. Runs were bounded by wall-clock seconds, and two studies read their data and measured settling with copies of their own.
+     - The edges test has its own hand estimates for the rise (190 ps) and the fall (180 ps), held to 25%, and compares nothing with a sign-off limit. Every ngspice deck of the tests and studies carries iteration limits (itl1, itl2, itl4) and a limit of time points, the transient operating point is off, and a clock stays only as a backstop that fails with the deck's name. The fixtures are written by committed scripts and name the commit and bench that made them. The transitions and power-up studies read through ``benches/wrdata.py`` and take settling from the dc post script. The overlap study refuses an odd finger count of xcp, a schematic without xcp and a result that is not a number.
+     - ``tests/test_edges_post.py``, ``tests/test_dc_post.py`` (9 and 10 waveform points), ``tests/test_cmfb_post.py`` (99 and 100 samples), ``tests/test_tables.py`` (a NaN in gm, an infinite VT, a negative or zero ID, a zero gds), ``tests/test_overlap.py``, ``tests/test_transitions.py``, ``tests/test_powerup.py`` and ``tests/test_levels.py`` (a runaway transient and an operating point that cannot be found, each stopped by its count). The rise and fall estimates lie 6% apart, so a swap of rise and fall by the post script passes the hand check. The swap is held by the fixture values of ``tests/test_edges_post.py`` alone.
+   * - R5-4
+     - low
+     - Claims that the runs did not support: the README called the transmitter signed off, gave the source current within about 2% during data, said every ngspice run used KLU and the clamp stayed 0.8 V below its threshold. The studies gave the lowest crossover's distance to a floor and 0.6 V across MC at every crossing without the runs to show it, and this table named figures of another design.
+     - The README, Studies and this table give the verdict SIGNOFF OPEN, the range of the transitions study, the solver of each kind of run, the clamp's least distance to its threshold and MC1's VDS and VDSsat at every corner and crossing, each with the run that made it.
+     - The runs named in Studies (Crossings, Switch levels, Data at 400 Mb/s, Power-up) and README (Figures, CI).
 
 The same review raised lower findings that need no change. The clamp may act on the MC gate while ``pbias`` rises with VDD, which the power-up runs of R4-3 cover. A start from 0 V overdrives the current sources until the amplifier slews back, which the settle row bounds in time. The amplifier's transconductance follows the resistor corner, which the crossings with resistors high and low cover. The clamp's leakage into the MC gate shifts VOS by about 0.2 mV per nA, and the copy of the reference current into the tails has another length than the pass device, which sets only the size of the tail current.

@@ -6,7 +6,7 @@ These runs are made outside CI. Each names the command that made it and the desi
 Crossings
 ---------
 
-The locked corners leave out the crossings of process, supply, temperature and resistor section that the operating range allows. ``studies/crossings.toml`` adds them to the locked corners, together with sf at 3.0 V hot and cold for the reference (DR-3) and the sizing's headroom corner, ss and sf at 3.0 V, 125 C and resistance low. The dc, edges and cmfb benches ran on the RC-extracted netlist of commit 7eb690b, whose output stage is sized by ``make size``, with ``signoff sim studies/crossings.toml dc cmfb edges -j 6 --samples 0``, which also runs the locked corners (README, Figures). The two headroom crossings were added after that run and ran alone with ``--corner ss_hot_low_3v0,sf_hot_low_3v0``. The ranges span both states and, for the dc bench, both starts. start_spread is 0 and polarity_errors 0 at every crossing.
+The locked corners leave out the crossings of process, supply, temperature and resistor section that the operating range allows. ``studies/crossings.toml`` adds them to the locked corners, together with sf at 3.0 V hot and cold for the reference (DR-3) and the sizing's headroom corner, ss and sf at 3.0 V, 125 C and resistors low (R5-1). The dc, edges and cmfb benches ran on the RC-extracted netlist of the design with xrz of 16 um and xcc of 10 fingers, with ``signoff sim studies/crossings.toml dc cmfb edges -j 4 --samples 0``, which also runs the locked corners (README, Figures). The ranges span both states and, for the dc bench, both starts. start_spread is 0 and polarity_errors 0 at every crossing, and no bench refused a reading at any crossing.
 
 .. list-table::
    :header-rows: 1
@@ -22,75 +22,75 @@ The locked corners leave out the crossings of process, supply, temperature and r
      - 291.5 to 291.6
      - 1248.1
      - 0.40
-     - 2228
+     - 2551
    * - ff_hot_low_3v0
      - ff, 3.0 V, 125 C, low
      - 350.8 to 350.9
      - 1247.5
      - 0.88
-     - 2216
+     - 2457
    * - ff_hot_high_3v0
      - ff, 3.0 V, 125 C, high
      - 265.8 to 265.9
      - 1248.1
      - 0.85
-     - 2302
+     - 2589
    * - ss_cold_low_3v6
      - ss, 3.6 V, -40 C, low
      - 386.6 to 386.7
      - 1248.2 to 1248.3
      - 0.19
-     - 1880
+     - 2173
    * - fs_cold_high_3v0
      - fs, 3.0 V, -40 C, high
      - 290.3
      - 1248.7
      - 0.43
-     - 2137
+     - 2423
    * - fs_hot_high_3v0
      - fs, 3.0 V, 125 C, high
      - 266.1 to 266.2
      - 1248.1 to 1248.2
      - 0.94
-     - 2341
+     - 2610
    * - sf_cold_low_3v6
      - sf, 3.6 V, -40 C, low
      - 385.7 to 385.8
      - 1248.2
      - 0.14
-     - 1794
+     - 2111
    * - sf_hot_low_3v6
      - sf, 3.6 V, 125 C, low
      - 353.3 to 353.4
      - 1247.6
      - 0.62
-     - 2114
+     - 2397
    * - sf_cold_3v0
      - sf, 3.0 V, -40 C, nominal
      - 330.2
      - 1247.8
      - 0.32
-     - 2047
+     - 2357
    * - sf_hot_3v0
      - sf, 3.0 V, 125 C, nominal
      - 302.6 to 302.7
      - 1247.2
      - 0.85
-     - 2330
+     - 2630
    * - ss_hot_low_3v0
      - ss, 3.0 V, 125 C, low
      - 352.1 to 352.3
      - 1246.9
      - 0.92
-     - 2404
+     - 2688
    * - sf_hot_low_3v0
      - sf, 3.0 V, 125 C, low
      - 352.3 to 352.4
      - 1246.8
      - 0.87
-     - 2356
+     - 2639
 
-VOD stays inside 250 to 400 mV at every crossing, with the least margin at ff_hot_high_3v0 (265.8 mV) and the most VOD at ss_cold_low_3v6 (386.7 mV). At the headroom corner VOD is 352 mV and VOS stays within 3.3 mV of VREF, so the current sources keep control of the common mode at the most current and the least supply. The voltage across R_REF stays within 0.94 mV of VREF, so the PMOS pass device holds the reference at the slow-NMOS and slow-PMOS crossings (DR-3). Every start settles within 1 mV after at most 2404 ns (ss_hot_low_3v0), well inside the bench's 7 us and the 5000 ns of the settle row.
+VOD stays inside 250 to 400 mV at every crossing, with the least margin at ff_hot_high_3v0 (265.8 mV) and the most VOD at ss_cold_low_3v6 (386.7 mV). At the headroom corner VOD is 352 mV and VOS stays within 3.3 mV of VREF, so the current sources keep control of the common mode at the most current and the least supply. The voltage across R_REF stays within 0.94 mV of VREF, so the PMOS pass device holds the reference at the slow-NMOS and slow-PMOS crossings (DR-3). Every start settles within 1 mV after at most 2744 ns (ss_hot), inside the bench's 7 us and the 5000 ns of the settle row.
 
 .. list-table::
    :header-rows: 1
@@ -101,80 +101,96 @@ VOD stays inside 250 to 400 mV at every crossing, with the least margin at ff_ho
      - phase_margin (degrees)
      - ugf (MHz)
      - ugf_ratio
+     - k_width
    * - ss_cold_high
-     - 231.8
-     - 231.7
-     - 66.52
-     - 2.55
-     - 0.43
+     - 231.5
+     - 231.6
+     - 70.43
+     - 2.00
+     - 0.35
+     - 14.6
    * - ff_hot_low_3v0
-     - 273.4
-     - 278.4
-     - 67.42
-     - 1.93
-     - 0.42
+     - 273.2
+     - 278.3
+     - 70.52
+     - 1.56
+     - 0.35
+     - 11.3
    * - ff_hot_high_3v0
-     - 270.9
-     - 277.2
-     - 66.39
-     - 2.02
-     - 0.44
+     - 270.6
+     - 277.1
+     - 70.43
+     - 1.60
+     - 0.35
+     - 12.9
    * - ss_cold_low_3v6
-     - 239.3
-     - 248.9
-     - 65.83
-     - 3.19
-     - 0.45
+     - 239.0
+     - 248.8
+     - 69.27
+     - 2.52
+     - 0.38
+     - 15.0
    * - fs_cold_high_3v0
-     - 223.1
-     - 217.5
-     - 68.85
-     - 2.55
-     - 0.39
+     - 222.9
+     - 217.4
+     - 72.28
+     - 1.99
+     - 0.32
+     - 14.7
    * - fs_hot_high_3v0
-     - 272.6
-     - 259.8
-     - 68.05
-     - 2.02
-     - 0.40
+     - 272.4
+     - 259.6
+     - 71.64
+     - 1.60
+     - 0.33
+     - 13.3
    * - sf_cold_low_3v6
-     - 239.1
-     - 265.4
-     - 63.12
-     - 3.14
-     - 0.51
+     - 238.8
+     - 265.3
+     - 67.51
+     - 2.50
+     - 0.41
+     - 14.4
    * - sf_hot_low_3v6
-     - 284.2
-     - 311.6
-     - 64.15
-     - 2.42
-     - 0.48
+     - 283.9
+     - 311.5
+     - 67.73
+     - 1.94
+     - 0.41
+     - 13.0
    * - sf_cold_3v0
-     - 236.4
-     - 250.6
-     - 63.08
-     - 2.65
-     - 0.51
+     - 236.1
+     - 250.5
+     - 67.82
+     - 2.12
+     - 0.41
+     - 13.6
    * - sf_hot_3v0
-     - 282.5
-     - 302.0
-     - 64.90
-     - 2.06
-     - 0.47
+     - 282.3
+     - 301.8
+     - 68.73
+     - 1.66
+     - 0.39
+     - 12.3
    * - ss_hot_low_3v0
      - 289.7
-     - 286.9
-     - 67.08
-     - 1.78
-     - 0.42
+     - 286.8
+     - 69.83
+     - 1.46
+     - 0.37
+     - 11.0
    * - sf_hot_low_3v0
-     - 285.1
+     - 285.0
      - 303.6
-     - 65.74
-     - 1.85
-     - 0.45
+     - 68.92
+     - 1.51
+     - 0.39
+     - 10.8
 
-The table gives the slower edge, the lower phase margin and the lower unity-gain frequency of the two states. The edges stay below the 400 ps stretch rows at every crossing, the slowest being the fall at sf_hot_low_3v6 (311.6 ps). The common-mode loop keeps at least 63.1 degrees (sf_cold_3v0), but its unity-gain frequency reaches 0.51 of the output pole at sf_cold_3v0 and sf_cold_low_3v6, as at sf, above the half of DR-11 (pending row ``bolvod:review:DR-11``). On the hand-sized output stage of commit 9fef11e the same crossings gave at least 69.2 degrees and at most 0.38. The lowest unity-gain frequency, 1.78 MHz at ss_hot_low_3v0, lies 78% above the 1 MHz below which the bench's post script refuses the reading, because the integrator gain is read up to 100 kHz.
+
+The table gives the slower edge, the lower phase margin and unity-gain frequency, the higher ugf_ratio and the narrower K plateau of the two states. The edges stay below the 400 ps stretch rows at every crossing, the slowest being the fall at sf_hot_low_3v6 (311.5 ps). The common-mode loop keeps at least 67.5 degrees (sf, a locked corner) and its unity-gain frequency at most 0.42 of the output pole (sf), inside the project's rows ``cmfb_phase_margin`` and ``cmfb_ugf_ratio``. The lowest unity-gain frequency, 1.46 MHz, is at ss_hot_low_3v0, and the narrowest K plateau, 10.8, at sf_hot_low_3v0, against the factor of sqrt(10) below which the post script refuses the reading. ``tests/test_cmfb_post.py`` holds a two-pole loop with the crossover, margin and plateau width of ss_hot_low_3v0, which must be read within 1% and 0.5 degrees, and the same loop at 3% above and below 199.5 kHz, the lowest crossover that settles within the bench's 3 us record.
+
+With the former compensation (xrz of 12 um, xcc of 8 fingers) and the same output stage (commit 7eb690b), the loop kept at least 63.1 degrees, ugf_ratio reached 0.51 at sf_cold_3v0, sf_cold_low_3v6 and sf, and the lowest unity-gain frequency was 1.78 MHz. The bench then read K between fixed frequencies of 30 and 100 kHz and refused a crossover below 1 MHz. At the headroom corner of that design's predecessor (commit e0b57a6), with the current sources out of saturation, the extracted crossover fell to 0.70 MHz and the reading was refused (R5-1).
 
 Mismatch at the extreme crossings
 ---------------------------------
@@ -219,44 +235,44 @@ Data at 400 Mb/s
      - On level (mV)
      - On level kick, and what is left one bit later (mV)
    * - tt
-     - 86.9
-     - 959
-     - 517
-     - 3.25, -0.42 to +2.75
+     - 45.1
+     - 941
+     - 420
+     - 3.25, -0.56 to +1.98
      - 308
-     - 82, -4.5
+     - 98, -6.0
    * - ss_hot
-     - 103.3
-     - 920
-     - 605
-     - 2.70, -0.68 to +3.10
+     - 49.8
+     - 893
+     - 491
+     - 2.71, -0.30 to +2.13
      - 306
-     - 72, -5.2
+     - 86, -7.8
    * - ss_cold_high
-     - 93.4
-     - 972
-     - 402
-     - 2.95, -0.63 to +3.45
+     - 45.0
+     - 959
+     - 327
+     - 2.96, -0.30 to +2.34
      - 308
-     - 74, -3.3
+     - 88, -4.7
    * - ff_cold
-     - 76.7
-     - 956
-     - 454
-     - 3.89, -0.31 to +2.55
-     - 309
-     - 91, -3.2
+     - 59.0
+     - 939
+     - 369
+     - 3.90, -1.04 to +1.86
+     - 308
+     - 108, -4.5
 
-The figures are from the schematic of commit 9fef11e. The common mode moves by at most 104 mV peak to peak (ss_hot), against the 150 mV of the vos_pp row. The lowest sink drain is 920 mV at ss_hot and 972 mV at ss_cold_high, the slow and cold crossing, at least 315 mV above the saturation voltage of MS, so the sink never leaves saturation during data (DR-1, R3-4). The pre-driver drives each of the four switches from its own gate net and times both the PMOS and the NMOS pair make-before-break, so no transition leaves the sink without a conducting NMOS switch. The current of MC1 and MC2 stays within 3.5% of its static value through every transition. Against the former loop (commit 06aad79) the source current moves by up to 3.45% instead of 1.99%, and the common mode by up to 9 mV more. Most of the current's extra movement comes from the series resistor xrz, which lets the amplifier move the MC gate at the data rate, where xcc no longer holds it. The same study at ss_hot on a copy of the schematic with xrz shorted gave a current range of -0.42 to +2.08% and a common mode of 103.2 mV pp, against -0.68 to +3.10% and 103.3 mV pp with it.
+The figures are from the schematic of the compensation with xrz of 16 um and xcc of 10 fingers, whose output stage is the one that ``make size`` sizes. The common mode moves by at most 59 mV peak to peak (ff_cold), against the 150 mV of the vos_pp row. The lowest sink drain is 893 mV at ss_hot and 959 mV at ss_cold_high, the slow and cold crossing, at least 400 mV above the saturation voltage of MS, so the sink never leaves saturation during data (DR-1, R3-4). The pre-driver drives each of the four switches from its own gate net and times both the PMOS and the NMOS pair make-before-break, so no transition leaves the sink without a conducting NMOS switch. The current of MC1 and MC2 stays within -1.04 to +2.34% of its static value through every transition (ff_cold and ss_cold_high). On the hand-sized output stage of commit 9fef11e the same study gave -0.68 to +3.45% and a common mode of up to 103 mV peak to peak. Most of the current's movement comes from the series resistor xrz, which lets the amplifier move the MC gate at the data rate, where xcc no longer holds it. On that design, the study at ss_hot on a copy of the schematic with xrz shorted gave a current range of -0.42 to +2.08%, against -0.68 to +3.10% with it, and was not run again.
 
-Each turn-on of a PMOS switch dumps about 0.3 pC of gate charge into the on level, which kicks it up by 72 to 91 mV. The flipped follower of the swing buffer pulls it back within about 1 ns and overshoots a little below its level. One bit after the edge, 3.2 to 5.2 mV is left, at most 7.2% of the kick (ss_hot), so the level is back within 10% of its kick inside one bit at every corner run.
+Each turn-on of a PMOS switch dumps about 0.3 pC of gate charge into the on level, which kicks it up by 86 to 108 mV. The flipped follower of the swing buffer pulls it back within about 1 ns and overshoots a little below its level. One bit after the edge, 4.5 to 7.8 mV is left, at most 9.0% of the kick (ss_hot), so the level is back within 10% of its kick inside one bit at every corner run.
 
 The first buffer of commit 7d6a346 left 13.4 mV of a 76 mV kick (18%) at ss_hot. Three changes brought it within 10%. The gate capacitor of the follower (xcv) is twice as large, which about halves the share of each kick that couples through the follower's gate-source capacitance onto its gate. The amplifier's tail (xmbt) carries about a quarter of its former current, 9.1 uA at tt from one 5 um finger of 1.5 um length (commit 06aad79; commit 3fda1e0 had a 2.5 um finger, narrower than the project's finger rule allows), so the amplifier integrates less of each short kick and holds the follower's gate steadier. The follower transistor (xmf1) and its bias source (xmfb) are larger, so the follower pulls back harder and its overshoot climbs back faster. The cost is 45 uA more static current at tt (3.689 mA in all at tt) and a slower amplifier, which leaves a slow offset of 2 to 3 mV on the on level during a long run of equal bits.
 
 Switch levels
 -------------
 
-``python3 studies/levels.py CORNER`` runs an operating point of the schematic with DIN high and reads the on level of the PMOS switches, the voltage left across MC1 and MC2 (VDD minus ptop), the off switch's current and the sink's drain voltage.
+``python3 studies/levels.py CORNER`` runs an operating point of the schematic with DIN high and reads the on level of the PMOS switches, the voltage left across MC1 and MC2 (VDD minus ptop) and the VDSsat of MC1, the off switch's current, the sink's drain voltage and VDSsat, and how far the clamp's gate-source voltage stays below its threshold. The table comes from the schematic of the compensation with xrz of 16 um and xcc of 10 fingers, whose output stage is the one that ``make size`` sizes, at every locked corner and crossing.
 
 .. list-table::
    :header-rows: 1
@@ -267,53 +283,137 @@ Switch levels
      - VDSsat of MC1 (mV)
      - Off switch (A)
      - Sink drain, VDSsat (mV)
+     - Clamp VGS below VT (mV)
    * - tt
      - 308
-     - 916
-     - 453
-     - 1.9e-27
-     - 979, 512
+     - 1080
+     - 431
+     - 7.8e-30
+     - 946, 420
+     - 1169
    * - ss_hot
      - 306
-     - 694
-     - 544
-     - 1.5e-18
-     - 947, 599
+     - 870
+     - 512
+     - 2.1e-20
+     - 902, 491
+     - 1002
    * - ff_cold
      - 309
-     - 1170
-     - 385
-     - 1.2e-35
-     - 975, 449
+     - 1324
+     - 368
+     - 1.8e-35
+     - 948, 369
+     - 1304
+   * - sf
+     - 308
+     - 1003
+     - 440
+     - 1.1e-29
+     - 956, 418
+     - 1053
+   * - fs
+     - 306
+     - 1157
+     - 421
+     - 5.7e-30
+     - 934, 421
+     - 1284
    * - ss_cold_high
      - 308
-     - 651
-     - 379
-     - 4.5e-31
-     - 998, 398
+     - 787
+     - 359
+     - 1.2e-33
+     - 966, 327
+     - 1194
    * - ff_hot_low_3v0
      - 305
-     - 669
-     - 589
-     - 2.7e-17
-     - 893, 676
+     - 863
+     - 550
+     - 2.4e-19
+     - 843, 553
+     - 935
    * - ff_hot_high_3v0
      - 306
-     - 815
-     - 499
-     - 5.5e-19
-     - 974, 587
+     - 981
+     - 473
+     - 1.0e-20
+     - 936, 481
+     - 1017
+   * - ss_cold_low_3v6
+     - 308
+     - 1203
+     - 396
+     - 1.8e-35
+     - 933, 375
+     - 1298
+   * - fs_cold_high_3v0
+     - 307
+     - 920
+     - 338
+     - 4.8e-34
+     - 963, 325
+     - 1312
+   * - fs_hot_high_3v0
+     - 302
+     - 998
+     - 481
+     - 1.3e-20
+     - 899, 488
+     - 1129
+   * - sf_cold_low_3v6
+     - 309
+     - 1184
+     - 390
+     - 1.8e-35
+     - 947, 371
+     - 1188
+   * - sf_hot_low_3v6
+     - 307
+     - 1244
+     - 558
+     - 5.5e-25
+     - 899, 556
+     - 987
+   * - sf_cold_3v0
+     - 309
+     - 727
+     - 379
+     - 7.3e-33
+     - 957, 344
+     - 1051
+   * - sf_hot_3v0
+     - 307
+     - 801
+     - 540
+     - 6.7e-20
+     - 898, 515
+     - 850
+   * - ss_hot_low_3v0
+     - 305
+     - 748
+     - 599
+     - 5.6e-19
+     - 803, 564
+     - 902
+   * - sf_hot_low_3v0
+     - 307
+     - 733
+     - 591
+     - 4.2e-19
+     - 844, 556
+     - 790
 
-MC1 and MC2 keep at least 0.6 V at ss_hot (694 mV) and at every crossing listed. The off switch, with its gate at VDD, carries far less than 1 uA at ff and 125 C. Note that the figure is the model's channel current alone, without the junction leakage of its drain.
+MC1 keeps at least 142 mV above its VDSsat, at sf_hot_low_3v0 (733 against 591 mV), and 149 mV at ss_hot_low_3v0 (748 against 599 mV), so the sizing's 100 mV margin at the headroom corner holds on the schematic (R5-1). The least voltage across MC1 and MC2 is 727 mV, at sf_cold_3v0. The sink keeps at least 239 mV above its VDSsat (ss_hot_low_3v0). The off switch, with its gate at VDD, carries far less than 1 uA at every corner. Note that the figure is the model's channel current alone, without the junction leakage of its drain. The clamp's gate-source voltage stays at least 790 mV below its threshold (sf_hot_low_3v0), so the clamp stays off in operation.
 
 Common-mode loop
 ----------------
 
 The common-mode amplifier compares the sensed common mode with VREF on an NMOS pair (xma1, xma2) whose two tails (xmct1, xmct2) copy the reference current through xmcb and the diode xmcd, about 2 uA each at tt. Ten units of res_high_po between the sources of the pair, about 290 kohm, degenerate it, so its transconductance is 4.5 uS at tt (an AC analysis of the amplifier alone on the schematic of commit 9fef11e). The loop gain is thus set by the resistor and not by the tail current, and the tails can be large enough to slew the MC gate quickly. The compensation xcc on the MC gate has xrz in series, whose zero near crossover adds phase, and the clamp xmcl keeps the gate within 0.8 to 1 V of its level after a start with the outputs low. With the former amplifier, whose tail of 0.4 to 1.6 uA came from a resistor to VDD, a start from VDD took up to 12 us at the slow and cold crossings, and the phase margin was 50.5 to 57.3 degrees at four locked corners and five crossings (the signoff run of commit 3f5eb47 and the crossings study of commit 666aeca, on the extracted netlist).
 
-The cmfb bench injects a 10 uA step into each output and records the common mode and the injected current. Its post script divides their Fourier transforms to get the closed-loop common-mode impedance, takes the loop's integrator gain from it between 30 and 100 kHz, and rebuilds the loop gain, from which it reads the unity-gain frequency and the phase margin (DR-9). ``python3 studies/loop_ac.py --corner CORNER`` breaks the loop at the gate of xma1 on the schematic and runs an AC analysis. It also forms the closed-loop impedance Z_open / (1 + L) from that analysis and passes it to the bench's post script, and prints what the bench should read beside the broken loop's figures.
+The cmfb bench injects a 10 uA step into each output and records the common mode and the injected current. Its post script divides their Fourier transforms to get the closed-loop common-mode impedance, takes the loop's integrator gain K from it, and rebuilds the loop gain, from which it reads the unity-gain frequency and the phase margin (DR-9). K is the top of the plateau that -w Im(1/Z) forms below crossover, between the slow end of the record and the output pole. The plateau must stay within 1% of K over at least a factor of sqrt(10) in frequency, and its width is printed as ``k_width``, so the band moves with the loop and a slow corner is read like a fast one (R5-1). ``python3 studies/loop_ac.py --corner CORNER`` breaks the loop at the gate of xma1 on the schematic and runs an AC analysis. It also forms the closed-loop impedance Z_open / (1 + L) from that analysis and passes it to the bench's post script, and prints what the bench should read beside the broken loop's figures.
 
-The series zero gives the loop admittance a proportional part, which the bench counts in the output admittance. Its loop gain then crosses over below the broken loop's while the closed-loop impedance is the same. ``tests/test_loop_ac.py`` therefore holds the bench at tt to the study's reading of Z_open / (1 + L), within 1 degree and 5%, and the broken loop's margin within 6 degrees of the bench's. The table comes from the schematic of commit 9fef11e, the bench run with ``signoff sim signoff/lvds_tx.toml cmfb --corner CORNER --schematic``. Both states gave the same figures.
+The series zero gives the loop admittance a proportional part, which the bench counts in the output admittance. Its loop gain then crosses over below the broken loop's while the closed-loop impedance is the same. ``tests/test_loop_ac.py`` runs both at tt and ff_cold. It holds the bench to the study's reading of Z_open / (1 + L) within 1 degree and 5%, the broken loop's margin within 5 degrees of the bench's, and the broken loop's margin no more than 1 degree below the bench's (R5-2). The table comes from the schematic of the compensation with xrz of 16 um and xcc of 10 fingers, the bench run with ``signoff sim studies/crossings.toml dc cmfb --schematic --samples 0`` and the study with ``python3 studies/loop_ac.py --corner CORNER``. Both states gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -323,29 +423,29 @@ The series zero gives the loop admittance a proportional part, which the bench c
      - Bench reading of Z_open / (1 + L)
      - Broken loop
    * - tt
-     - 75.05, 3.85
-     - 75.18, 3.77
-     - 72.15, 6.04
+     - 75.47, 2.95
+     - 75.43, 2.92
+     - 76.10, 6.66
    * - ss_hot
-     - 74.59, 2.56
-     - 74.50, 2.51
-     - 76.04, 3.24
+     - 75.11, 2.36
+     - 75.03, 2.34
+     - 77.22, 4.31
    * - ff_cold
-     - 76.87, 4.65
-     - 76.94, 4.57
-     - 71.84, 8.86
+     - 76.00, 3.43
+     - 75.98, 3.40
+     - 77.12, 9.17
    * - sf
-     - 73.66, 3.87
-     - 73.75, 3.80
-     - 71.00, 5.67
+     - 74.47, 2.99
+     - 74.43, 2.97
+     - 74.78, 6.25
    * - fs
-     - 76.81, 3.76
-     - 76.92, 3.69
-     - 73.65, 6.48
+     - 76.64, 2.87
+     - 76.62, 2.85
+     - 77.46, 7.19
 
-The bench agrees with the study's reading within 0.13 degrees and crosses over 1.7 to 2.2% higher. The broken loop crosses over 1.3 to 1.9 times higher than the bench, and its margin lies between 5.1 degrees below and 1.5 degrees above the bench's. On the extracted netlist of the same commit the bench reads 2.1 to 4.9 degrees less and crosses over 36 to 39% lower than on the schematic at the locked corners (Studies, Crossings), because the extracted devices carry their drain and source capacitance.
+The bench agrees with the study's reading within 0.08 degrees and crosses over 0.9 to 1.0% higher. The broken loop crosses over 1.8 to 2.7 times higher than the bench, and its margin lies 0.3 to 2.1 degrees above the bench's. On the extracted netlist the bench reads 5.2 to 7.1 degrees less and crosses over 25 to 31% lower than on the schematic at the locked corners (Studies, Crossings), because the extracted devices and wires carry their drain, source and wiring capacitance.
 
-The broken loop also gives the gain margin, where its phase passes -180 degrees, and the largest loop gain above twice the crossover, which would reach 1 at a second crossover. The table gives them at every locked corner and crossing, from the schematic of commit 9fef11e.
+The broken loop also gives the gain margin, where its phase passes -180 degrees, and the largest loop gain above twice the crossover, which would reach 1 at a second crossover. The table gives them at every locked corner and crossing, on the same schematic.
 
 .. list-table::
    :header-rows: 1
@@ -356,89 +456,99 @@ The broken loop also gives the gain margin, where its phase passes -180 degrees,
      - Gain margin (dB)
      - Largest loop gain above twice the ugf
    * - tt
-     - 6.04
-     - 72.15
-     - 15.99
-     - 0.504
+     - 6.66
+     - 76.10
+     - 14.21
+     - 0.546
    * - ss_hot
-     - 3.24
-     - 76.04
-     - 18.73
-     - 0.531
+     - 4.31
+     - 77.22
+     - 15.35
+     - 0.573
    * - ff_cold
-     - 8.86
-     - 71.84
-     - 15.36
-     - 0.499
+     - 9.17
+     - 77.12
+     - 14.30
+     - 0.536
    * - sf
-     - 5.67
-     - 71.00
-     - 16.68
-     - 0.517
+     - 6.25
+     - 74.78
+     - 14.82
+     - 0.561
    * - fs
-     - 6.47
-     - 73.65
-     - 15.36
-     - 0.520
+     - 7.19
+     - 77.46
+     - 13.64
+     - 0.563
    * - ss_cold_high
-     - 7.88
-     - 72.92
-     - 13.83
-     - 0.518
+     - 9.24
+     - 73.92
+     - 12.03
+     - 0.511
    * - ff_hot_low_3v0
-     - 2.02
-     - 77.04
-     - 25.63
-     - 0.480
-   * - ff_hot_high_3v0
-     - 3.58
-     - 74.29
-     - 17.70
-     - 0.531
-   * - ss_cold_low_3v6
-     - 9.51
-     - 71.60
-     - 15.02
-     - 0.508
-   * - fs_cold_high_3v0
-     - 8.91
-     - 70.68
-     - 12.97
-     - 0.488
-   * - fs_hot_high_3v0
-     - 3.49
-     - 76.15
-     - 17.93
-     - 0.525
-   * - sf_cold_low_3v6
-     - 8.40
-     - 70.87
-     - 15.95
-     - 0.495
-   * - sf_hot_low_3v6
-     - 3.37
-     - 74.98
-     - 21.94
-     - 0.514
-   * - sf_cold_3v0
-     - 5.98
-     - 76.78
-     - 16.65
+     - 3.13
+     - 80.51
+     - 20.63
      - 0.562
+   * - ff_hot_high_3v0
+     - 4.07
+     - 76.94
+     - 15.66
+     - 0.564
+   * - ss_cold_low_3v6
+     - 10.38
+     - 76.37
+     - 13.52
+     - 0.541
+   * - fs_cold_high_3v0
+     - 10.04
+     - 72.27
+     - 11.59
+     - 0.486
+   * - fs_hot_high_3v0
+     - 4.09
+     - 78.82
+     - 15.71
+     - 0.572
+   * - sf_cold_low_3v6
+     - 8.79
+     - 76.14
+     - 14.67
+     - 0.541
+   * - sf_hot_low_3v6
+     - 4.42
+     - 77.02
+     - 18.33
+     - 0.562
+   * - sf_cold_3v0
+     - 7.30
+     - 77.93
+     - 14.39
+     - 0.560
    * - sf_hot_3v0
-     - 2.40
-     - 77.07
-     - 22.68
-     - 0.501
+     - 3.79
+     - 78.40
+     - 17.64
+     - 0.562
+   * - ss_hot_low_3v0
+     - 2.77
+     - 80.05
+     - 21.11
+     - 0.534
+   * - sf_hot_low_3v0
+     - 2.98
+     - 79.11
+     - 21.30
+     - 0.550
 
-The loop keeps at least 70.7 degrees and 13.0 dB (fs_cold_high_3v0), and the loop gain above twice the crossover stays below 0.57, so the flat part that the series zero leaves above crossover never reaches a second crossover.
+The loop keeps at least 72.3 degrees and 11.6 dB (fs_cold_high_3v0), and the loop gain above twice the crossover stays below 0.58, so the flat part that the series zero leaves above crossover never reaches a second crossover. On the schematic of commit 9fef11e the broken loop's margin lay 2.9 degrees below the bench's at tt and 5.0 below at ff_cold, and with the output stage of commit 0e7b8e6 and the former compensation (xrz of 12 um, xcc of 8 fingers) 1.5 degrees below the bench's reading at tt, so the one-sided check failed on both. The longer xrz and the larger xcc together lift the broken loop's margin at tt from 66.8 to 76.1 degrees and lower its gain margin from 16.2 to 14.2 dB.
 
 A first bench that read the damping from the ratio of two extrema of the response read 5 to 6 degrees high, because the drain capacitance of the sink and the current sources puts a pole-zero pair below 1 MHz into the output impedance, whose phase lag near crossover hardly shows in the ringing.
 
 Power-up
 --------
 
-``python3 studies/powerup.py CORNER`` starts the schematic with every node at 0 V and ramps VDD, with DIN tied to it, to the corner's supply. In the case fast the ramp takes 1 us and VREF rises with it, in slow it takes 100 us, and in vref_late VREF rises 5 us after a 1 us ramp of VDD. settle counts from the end of the last ramp until VOD and VOS stay within 1 mV of their levels at the end of the run, 10 us later. The runs are on the schematic of commit 9fef11e.
+``python3 studies/powerup.py CORNER`` starts the schematic with every node at 0 V and ramps VDD, with DIN tied to it, to the corner's supply. In the case fast the ramp takes 1 us and VREF rises with it, in slow it takes 100 us, and in vref_late VREF rises 5 us after a 1 us ramp of VDD. settle counts from the end of the last ramp until VOD and VOS stay within 1 mV of their levels at the end of the run, 10 us later, by the dc post script's rule. The runs are on the schematic of the compensation with xrz of 16 um and xcc of 10 fingers.
 
 .. list-table::
    :header-rows: 1
@@ -448,35 +558,43 @@ Power-up
      - vos (mV)
      - settle, fast, slow and vref_late (us)
    * - tt
-     - 322.96
-     - 1247.09
-     - 2.72, 0.15, 2.65
+     - 323.52
+     - 1247.60
+     - 2.89, 0.15, 2.82
    * - ss_hot
-     - 268.80
-     - 1246.50
-     - 3.09, 0.29, 2.98
+     - 269.68
+     - 1247.15
+     - 3.20, 0.24, 3.08
    * - ff_cold
-     - 387.08
-     - 1247.54
-     - 2.46, 0.09, 2.41
+     - 387.42
+     - 1247.99
+     - 2.53, 0.08, 2.47
    * - ss_cold_high
-     - 293.98
-     - 1247.05
-     - 4.29, 0.15, 4.23
+     - 294.45
+     - 1247.54
+     - 4.38, 0.14, 4.32
    * - ff_hot_low_3v0
-     - 352.33
-     - 1246.12
-     - 2.62, 0.28, 2.52
+     - 354.00
+     - 1246.96
+     - 2.42, 0.21, 2.31
    * - sf_cold_low_3v6
-     - 388.04
-     - 1247.09
-     - 2.35, 0.09, 2.29
+     - 388.22
+     - 1247.55
+     - 2.43, 0.08, 2.38
    * - fs_cold_high_3v0
-     - 293.31
-     - 1247.58
-     - 4.54, 0.15, 4.49
+     - 293.92
+     - 1248.01
+     - 4.63, 0.15, 4.58
+   * - ss_hot_low_3v0
+     - 356.42
+     - 1246.48
+     - 2.81, 0.24, 2.70
+   * - sf_hot_low_3v0
+     - 354.98
+     - 1246.38
+     - 2.44, 0.22, 2.32
 
-At each corner the three cases reach the same levels, and at tt these equal the dc bench's on the schematic (322.96 and 1247.1 mV), so a power-up, with VREF early or late, finds no second operating point (R4-3). The levels are the schematic's, which lie about 0.9% above the extracted netlist's in VOD at tt.
+At each corner the three cases reach the same levels, and these lie within 0.01 mV of the dc bench's on the schematic at the same corner (``signoff sim studies/crossings.toml dc cmfb --schematic --samples 0``), so a power-up, with VREF early or late, finds no second operating point (R4-3). The latest settles, 4.63 us after the ramp, are at fs_cold_high_3v0, and the headroom corner settles within 2.81 us. The levels are the schematic's, which lie about 0.9% above the extracted netlist's in VOD at tt.
 
 Joined current-source drains
 ----------------------------
@@ -490,10 +608,10 @@ Joined current-source drains
      - Current-source current (mA)
      - Common mode (mV pp)
    * - joined
-     - 3.17 to 3.22
-     - 67.4
+     - 3.23 to 3.31
+     - 39.3
    * - split
-     - 2.53 to 3.47
-     - 365.7
+     - 2.60 to 3.61
+     - 440.2
 
-With split drains the source behind an open switch has nowhere to send its current, so its drain rises toward VDD and the source stops. When its switch closes, the drain charge goes into the output and the source takes time to come back, so the total swings by 0.94 mA and the common mode by 366 mV. With the drains joined and both switches conducting through the overlap, the total stays within 1.3% of 3.18 mA, and the common mode moves 67 mV (R2-1). Before the make-before-break pre-driver, the plain one of commit 3289114 emptied the sources in the gap between its switches (0.09 to 3.94 mA, 139 mV).
+With split drains the source behind an open switch has nowhere to send its current, so its drain rises toward VDD and the source stops. When its switch closes, the drain charge goes into the output and the source takes time to come back, so the total swings by 1.01 mA and the common mode by 440 mV. With the drains joined and both switches conducting through the overlap, the total stays within 1.3% of 3.27 mA, and the common mode moves 39 mV (R2-1). The figures are from the schematic of the compensation with xrz of 16 um and xcc of 10 fingers, whose output stage is the one that ``make size`` sizes. On the schematic of commit 06aad79 the joined drains gave 3.17 to 3.22 mA and 67.4 mV, and the split drains 2.53 to 3.47 mA and 365.7 mV. Before the make-before-break pre-driver, the plain one of commit 3289114 emptied the sources in the gap between its switches (0.09 to 3.94 mA, 139 mV).

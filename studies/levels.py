@@ -6,10 +6,9 @@ Runs an operating point of the schematic with DIN high, 100 ohm across the outpu
 import argparse
 import pathlib
 import re
-import subprocess
 import sys
 
-from corners import ROOT, header, spinit
+from corners import ROOT, header, run_deck, spinit
 
 PMOS = "msky130_fd_pr__pfet_g5v0d10v5"
 NMOS = "msky130_fd_pr__nfet_g5v0d10v5"
@@ -34,10 +33,15 @@ echo level off_switch $&@m.xdut.xmp2.{pmos}[id]
 echo level on_switch $&@m.xdut.xmp1.{pmos}[id]
 echo level nbot $&v(xdut.nbot)
 echo level sink_vdsat $&@m.xdut.xms.{nmos}[vdsat]
+echo level pbias $&v(xdut.pbias)
+echo level mcg $&v(xdut.mcg)
+echo level clamp_vth $&@m.xdut.xmcl.{nmos}[vth]
 .endc
 .end
 """
-NAMES = ("von", "ptop", "vdd", "source_vdsat", "off_switch", "on_switch", "nbot", "sink_vdsat")
+NAMES = ("von", "ptop", "vdd", "source_vdsat", "off_switch", "on_switch", "nbot", "sink_vdsat",
+         "pbias", "mcg", "clamp_vth")
+BACKSTOP = 300
 
 
 def parse(text):
@@ -55,6 +59,7 @@ def parse(text):
         "on_switch_ma": abs(values["on_switch"]) * 1e3,
         "sink_vds": values["nbot"] * 1e3,
         "sink_vdsat": values["sink_vdsat"] * 1e3,
+        "clamp_off": (values["clamp_vth"] - (values["pbias"] - values["mcg"])) * 1e3,
     }
 
 
@@ -62,15 +67,9 @@ def run(corner, workdir):
     text, _ = header(corner)
     workdir.mkdir(parents=True, exist_ok=True)
     spinit(workdir)
-    deck = workdir / f"{corner}.sp"
-    deck.write_text(DECK.format(corner=corner, header=text, pmos=PMOS, nmos=NMOS,
-                                netlist=ROOT / "design" / "lvds_tx" / "lvds_tx.spice"))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
-                            text=True)
-    (workdir / f"{corner}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error|Fatal", result.stdout, re.M):
-        raise RuntimeError(f"ngspice failed at {corner}, see {workdir / (corner + '.log')}")
-    return parse(result.stdout)
+    deck = DECK.format(corner=corner, header=text, pmos=PMOS, nmos=NMOS,
+                       netlist=ROOT / "design" / "lvds_tx" / "lvds_tx.spice")
+    return parse(run_deck(workdir / f"{corner}.sp", deck, BACKSTOP))
 
 
 def main():

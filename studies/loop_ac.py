@@ -19,22 +19,20 @@ closed-loop impedance.
 import argparse
 import bisect
 import cmath
-import importlib.util
 import math
 import pathlib
-import re
-import subprocess
 import sys
 
-from corners import ROOT, header, spinit
+from corners import ROOT, header, run_deck, spinit
 
 NETLIST = ROOT / "design" / "lvds_tx" / "lvds_tx.spice"
 BENCH_POST = ROOT / "benches" / "cmfb_post.py"
 STATES = (("high", 1), ("low", 0))
+BACKSTOP = 600
 
-spec = importlib.util.spec_from_file_location("cmfb_post", BENCH_POST)
-cmfb_post = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(cmfb_post)
+sys.path.insert(0, str(BENCH_POST.parent))
+
+import cmfb_post  # noqa: E402
 
 DECK = """lvds_tx common-mode loop broken at the amplifier input
 {header}
@@ -102,13 +100,10 @@ def broken_netlist(text):
 
 
 def simulate(workdir, name, deck):
-    (workdir / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir,
-                            capture_output=True, text=True, timeout=600)
-    output = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(output)
-    if result.returncode != 0 or re.search(r"^\s*Error|Fatal|aborted", output, re.M):
-        raise StudyError(f"ngspice failed on {name}, see {workdir / (name + '.log')}")
+    try:
+        run_deck(workdir / f"{name}.sp", deck, BACKSTOP)
+    except RuntimeError as error:
+        raise StudyError(str(error)) from None
 
 
 def read_complex(path, count):
@@ -289,7 +284,7 @@ def main(argv=None):
 
         spinit(workdir)
         rows = run_corner(workdir, netlist, args)
-    except (OSError, RuntimeError, KeyError, StudyError, subprocess.TimeoutExpired) as error:
+    except (OSError, RuntimeError, KeyError, StudyError) as error:
         print(f"loop_ac: {error}", file=sys.stderr)
         return 1
 

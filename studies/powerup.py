@@ -8,18 +8,17 @@ ramp until VOD and VOS stay within 1 mV of those levels.
 
 import argparse
 import pathlib
-import subprocess
 import sys
 
-from corners import ROOT, header, spinit
+from corners import ROOT, header, run_deck, spinit, time_points
 
 sys.path.insert(0, str(ROOT / "benches"))
 
+import dc_post  # noqa: E402
 from wrdata import ColumnError, read_columns  # noqa: E402
 
-BAND = 1e-3
-AVERAGED = 200e-9
 TAIL = 10e-6
+BACKSTOP = 3600
 
 # name, VDD ramp time, VREF start after the VDD ramp (None: VREF ramps with VDD)
 CASES = [("fast", 1e-6, None), ("slow", 100e-6, None), ("vref_late", 1e-6, 5e-6)]
@@ -40,7 +39,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option klu
-tran {step} {stop} uic
+stop after {points}
+tran {step} {stop} 0 {step} uic
 let vod = v(outp) - v(outn)
 let vos = (v(outp) + v(outn)) / 2
 wrdata {data} vod vos
@@ -56,42 +56,49 @@ class StudyError(Exception):
 def run_case(workdir, corner, netlist, name, ramp, vref_delay):
     text, _ = header(corner)
     if vref_delay is None:
-        start, points = ramp, f"0 0 {ramp:g} 1.25"
+        start, vref_points = ramp, f"0 0 {ramp:g} 1.25"
     else:
         start = ramp + vref_delay + 1e-6
-        points = f"0 0 {ramp + vref_delay:g} 0 {start:g} 1.25"
+        vref_points = f"0 0 {ramp + vref_delay:g} 0 {start:g} 1.25"
     stop = start + TAIL
-    data = f"powerup_{name}"
+    step = min(ramp, 1e-6) / 50
+    data = workdir / f"powerup_{name}"
     deck = DECK.format(corner=corner, header=text, netlist=netlist, ramp=f"{ramp:g}",
-                       vref_points=points, step=f"{min(ramp, 1e-6) / 50:g}", stop=f"{stop:g}",
-                       data=data)
-    (workdir / f"{name}.sp").write_text(deck)
-    (workdir / data).unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir,
-                            capture_output=True, text=True, timeout=3600)
-    (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise StudyError(f"ngspice failed on {name}, see {workdir / (name + '.log')}")
+                       vref_points=vref_points, points=time_points(stop, step), step=f"{step:g}",
+                       stop=f"{stop:g}", data=data.name)
+    data.unlink(missing_ok=True)
     try:
-        times, vods, voss = read_columns(workdir / data, ["time", "vod", "vos"], 100)
+        run_deck(workdir / f"{name}.sp", deck, BACKSTOP)
+    except RuntimeError as error:
+        raise StudyError(str(error)) from None
+    # no step is longer than step, so a whole run has at least stop / step points
+    return settled(*read_data(data, int(stop / step)), start)
+
+
+def read_data(path, fewest):
+    try:
+        return read_columns(path, ["time", "vod", "vos"], fewest)
     except ColumnError as error:
         raise StudyError(str(error)) from None
-    return settled(times, vods, voss, start)
 
 
 def settled(times, vods, voss, start):
-    """Settled VOD and VOS (V) and the time (s) after start when both stay within the band."""
-    tail = [index for index, time in enumerate(times) if time >= times[-1] - AVERAGED]
+    """Settled VOD and VOS (V), and the time (s) after start from which both keep to the dc band."""
+    tail = [index for index, time in enumerate(times) if time >= times[-1] - dc_post.AVERAGED]
     vod = sum(vods[index] for index in tail) / len(tail)
     vos = sum(voss[index] for index in tail) / len(tail)
-    last = start
-    for values, final in ((vods, vod), (voss, vos)):
-        for time, value in zip(times, values):
-            if time > last and abs(value - final) > BAND:
-                last = time
-    if last >= times[-1] - AVERAGED:
-        raise StudyError(f"not settled within 1 mV before the last {AVERAGED * 1e9:g} ns")
-    return vod, vos, last - start
+    after = [index for index, time in enumerate(times) if time >= start]
+    if not after:
+        raise StudyError(f"the run stops before the end of the last ramp at {start * 1e6:g} us")
+    first = after[0]
+
+    # the dc post takes the settled levels as those of OUTP and OUTN
+    level = {"outp": vos + vod / 2, "outn": vos - vod / 2}
+    try:
+        settle = dc_post.settle_time(times[first:], vods[first:], voss[first:], level)
+    except dc_post.BenchError as error:
+        raise StudyError(str(error)) from None
+    return vod, vos, times[first] + settle - start
 
 
 def main(argv=None):
@@ -111,7 +118,7 @@ def main(argv=None):
             try:
                 vod, vos, settle = run_case(workdir, corner, pathlib.Path(args.netlist).resolve(),
                                             name, ramp, vref_delay)
-            except (OSError, KeyError, StudyError, subprocess.TimeoutExpired) as error:
+            except (OSError, KeyError, StudyError) as error:
                 print(f"powerup: {corner} {name}: {error}", file=sys.stderr)
                 failed = True
                 continue

@@ -7,13 +7,20 @@ and 2 pF a side, with a 0 V probe in the joined current-source drain.
 import argparse
 import pathlib
 import re
-import subprocess
 import sys
 
-from corners import ROOT, header, spinit
+from corners import ROOT, header, run_deck, spinit, time_points
+
+sys.path.insert(0, str(ROOT / "benches"))
+
+from wrdata import ColumnError, read_columns  # noqa: E402
 
 BIT = 2.5e-9
 EDGE = 100e-12
+STEP = 10e-12
+BACKSTOP = 3600
+COLUMNS = ["time", "vos", "vod", "isrc", "v(xdut.nbot)", "v(xdut.von)", "v(xdut.ptop)", "v(xdut.gop)",
+           "v(xdut.gon)", "v(xdut.gnp)", "v(xdut.gnn)"]
 
 DECK = """transitions study at {corner}
 {header}
@@ -27,10 +34,13 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 option klu
 op
 echo sink_vdsat $&@m.xdut.xms.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-tran 10p {stop} 0 10p
+stop after {points}
+tran {step} {stop} 0 {step}
 let vos = (v(outp) + v(outn)) / 2
 let vod = v(outp) - v(outn)
 let isrc = i(v.xdut.vprobe)
@@ -79,30 +89,26 @@ def probe_netlist(text):
     return "\n".join(lines) + "\n"
 
 
-def read_data(path):
-    rows = []
-    for line in pathlib.Path(path).read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        values = [float(word) for word in words]
-        # wrdata repeats the time column before every vector
-        rows.append(values[1::2])
-        rows[-1].insert(0, values[0])
-    if not rows:
-        raise ValueError(f"no data in {path}")
-    return rows
+def read_data(path, fewest):
+    """Rows of time and the written vectors, in the order of COLUMNS."""
+    try:
+        columns = read_columns(pathlib.Path(path), COLUMNS, fewest)
+    except ColumnError as error:
+        raise ValueError(str(error)) from None
+    return [list(row) for row in zip(*columns)]
 
 
 def figures(rows, bits, lead_bits):
     """Figures over the PRBS part in mV and percent, against the operating point at 0 s."""
     if not rows or rows[0][0] != 0:
         raise ValueError("the run does not start at its operating point")
+    end = len(bits) * BIT
+    if rows[-1][0] < end * (1 - 1e-9):
+        raise ValueError(f"the run stops at {rows[-1][0] * 1e9:g} ns, "
+                         f"before the end of its bits at {end * 1e9:g} ns")
     static = rows[0]
     start = lead_bits * BIT
     data = [row for row in rows if row[0] >= start]
-    if not data:
-        raise ValueError("the run stops before the data")
     vos = [row[1] for row in data]
     current = [row[3] for row in data]
     von = [row[5] for row in data]
@@ -128,27 +134,28 @@ def figures(rows, bits, lead_bits):
     }
 
 
-def run(corner, workdir, lead_bits, data_bits, source):
+def deck(corner, netlist, bits, data):
     text, settings = header(corner)
+    stop = len(bits) * BIT
+    return DECK.format(corner=corner, header=text, netlist=netlist, pwl=pwl(bits, settings["vdd"]),
+                       points=time_points(stop, STEP), step=f"{STEP:g}", stop=stop, data=data)
+
+
+def run(corner, workdir, lead_bits, data_bits, source):
     workdir.mkdir(parents=True, exist_ok=True)
     spinit(workdir)
     netlist = workdir / "lvds_tx_probe.spice"
     netlist.write_text(probe_netlist(pathlib.Path(source).read_text()))
     bits = pattern(lead_bits, data_bits)
     data = workdir / f"{corner}.txt"
-    deck = workdir / f"{corner}.sp"
-    deck.write_text(DECK.format(corner=corner, header=text, netlist=netlist,
-                                pwl=pwl(bits, settings["vdd"]), stop=len(bits) * BIT,
-                                data=data))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
-                            text=True)
-    (workdir / f"{corner}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error|Fatal", result.stdout, re.M):
-        raise RuntimeError(f"ngspice failed at {corner}, see {workdir / (corner + '.log')}")
-    match = re.search(r"^sink_vdsat (\S+)", result.stdout, re.M)
+    data.unlink(missing_ok=True)
+    output = run_deck(workdir / f"{corner}.sp", deck(corner, netlist, bits, data), BACKSTOP)
+    match = re.search(r"^sink_vdsat (\S+)", output, re.M)
     if not match:
         raise RuntimeError(f"no sink saturation voltage at {corner}")
-    result_figures = figures(read_data(data), bits, lead_bits)
+    # every step is at most STEP long, so a whole run has at least this many points
+    rows = read_data(data, int(len(bits) * BIT / STEP))
+    result_figures = figures(rows, bits, lead_bits)
     result_figures["sink_vdsat"] = float(match[1]) * 1e3
     return result_figures
 

@@ -8,6 +8,8 @@ from bolvod import kit
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "design" / "lvds_tx" / "lvds_tx.spice"
+# time points of each bench transient, three times the 3263 of the edges bench at tt
+BENCH_POINTS = 10000
 
 
 def kit_library():
@@ -41,10 +43,10 @@ def instances(path=NETLIST):
 
 
 def kit_spinit(workdir):
-    pathlib.Path(workdir, ".spiceinit").write_text(kit.spinit())
+    pathlib.Path(workdir, ".spiceinit").write_text(kit.spinit() + kit.NO_TRANSIENT_OP)
 
 
-def run_bench(bench, corner, workdir, netlist=NETLIST):
+def run_bench(bench, corner, workdir, netlist=NETLIST, points=BENCH_POINTS, backstop=600):
     """Runs a bench deck on the schematic with plain ngspice and returns its output."""
     deck_lines = pathlib.Path(bench).read_text().splitlines()
     deck = [
@@ -52,22 +54,31 @@ def run_bench(bench, corner, workdir, netlist=NETLIST):
         f".lib {kit_library()} {corner}",
         f".include {netlist}",
         ".param vdd=3.3",
-        *deck_lines[1:],
+        kit.ITERATION_LIMITS.strip(),
     ]
+    for line in deck_lines[1:]:
+        # a reset clears the point limit, so it is set again before every transient
+        if re.match(r"\s*tran\s", line, re.I):
+            deck.append(f"stop after {points}")
+        deck.append(line)
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     kit_spinit(workdir)
     (workdir / "deck.sp").write_text("\n".join(deck) + "\n")
     # the decks include project files as $ROOT/..., the project's root as signoff sets it
     environment = dict(os.environ, ROOT=str(ROOT))
-    result = subprocess.run(
-        ["ngspice", "-b", "deck.sp"], cwd=workdir, capture_output=True, text=True, timeout=600,
-        env=environment,
-    )
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", "deck.sp"], cwd=workdir, capture_output=True, text=True,
+            timeout=backstop, env=environment,
+        )
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"ngspice ran past {backstop} s on {bench} in {workdir}") from None
     output = result.stdout + result.stderr
     (workdir / "run.log").write_text(output)
-    if result.returncode != 0 or re.search(r"^Error|Fatal", output, re.M):
-        raise RuntimeError(f"ngspice failed on {bench}:\n{output[-2000:]}")
+    failure = kit.failure(output) or (result.returncode and f"exit code {result.returncode}")
+    if failure:
+        raise RuntimeError(f"ngspice failed on {bench} ({failure}):\n{output[-2000:]}")
     return output
 
 

@@ -40,8 +40,9 @@ def ratio(margin):
     return 1 / math.tan(math.radians(margin))
 
 
-def write_two_pole(tmp_path, name, zeta, ugf, pole=0.0):
-    make_cases.write(tmp_path / name, make_cases.response(*make_cases.two_pole(zeta, ugf), pole))
+def write_two_pole(tmp_path, name, zeta, ugf, pole=0.0, length=make_cases.LENGTH):
+    make_cases.write(tmp_path / name,
+                     make_cases.response(*make_cases.two_pole(zeta, ugf), pole, length))
     log = tmp_path / "run.log"
     log.write_text(f"response din 1 file {name}\nresponse din 0 file {name}\n")
     return log
@@ -78,21 +79,106 @@ def test_open_loop_has_no_peak_and_fails():
     assert result.stdout == ""
 
 
-@pytest.mark.parametrize("ugf, passes", [(1.05e6, True), (0.95e6, False)])
-def test_lowest_unity_gain_frequency(tmp_path, ugf, passes):
-    result = run_file(write_two_pole(tmp_path, "slow", 0.6, ugf))
-    assert (result.returncode == 0) == passes, result.stderr
-    if passes:
-        assert values(result.stdout)["ugf_mhz"] == pytest.approx([1.05, 1.05], rel=0.01)
+def plateau_width(ratio):
+    """Width of the K plateau of a two-pole loop whose integrator has a pole, in closed form.
+
+    -w Im(1/Z) = K w^2 / (w^2 + p^2) - w^2 C, so the plateau depends on ratio = w_n / p alone.
+    """
+    points = [10 ** (step / 4000) for step in range(-8000, 24000)]
+    estimates = [u * u / (u * u + 1) - u * u / ratio**2 for u in points]
+    floor = (1 - cmfb_post.K_SPREAD) * max(estimates)
+    inside = [u for u, estimate in zip(points, estimates) if estimate >= floor]
+    return inside[-1] / inside[0]
 
 
-@pytest.mark.parametrize("spread, passes", [(0.019, True), (0.021, False)])
-def test_loop_gain_must_be_an_integrator_in_the_k_band(tmp_path, spread, passes):
-    # a finite-gain amplifier K/(s + p) reads K w^2/(w^2 + p^2), lower at the bottom of the band
-    low, high = (2 * math.pi * frequency for frequency in cmfb_post.K_BAND)
-    pole = math.sqrt(spread / (1 / low**2 - 1 / high**2))
-    result = run_file(write_two_pole(tmp_path, "leaky", 0.6, 4.5e6, pole))
+def resolution_limit():
+    """The ratio w_n / p at which the plateau is exactly K_WIDTH wide."""
+    low, high = 10.0, 1e4
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if plateau_width(middle) < cmfb_post.K_WIDTH:
+            low = middle
+        else:
+            high = middle
+    return middle
+
+
+def write_leaky(tmp_path, name, zeta, ugf, ratio):
+    natural = 2 * math.pi * ugf / make_cases.crossover_factor(zeta)
+    return write_two_pole(tmp_path, name, zeta, ugf, natural / ratio)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_plateau_is_read_around_the_highest_estimate(reverse):
+    # a low shoulder of 0.95 and a plateau of 1.0 to 1.004, in either order along frequency
+    frequencies = [1e3 * 10 ** (step / 50) for step in range(200)]
+    estimates = [0.0] * 20 + [0.95] * 60 + [0.5] * 10 + [1.0] * 30 + [1.004] * 30 + [0.0] * 50
+    if reverse:
+        estimates.reverse()
+    gain, band = cmfb_post.plateau(frequencies, estimates)
+    assert gain == 1.004
+    assert band[1] / band[0] == pytest.approx(10 ** (59 / 50), rel=0.05)
+
+
+def test_plateau_reaching_the_last_frequency_fails():
+    frequencies = [1e3 * 10 ** (step / 50) for step in range(200)]
+    with pytest.raises(cmfb_post.BenchError, match="last frequency"):
+        cmfb_post.plateau(frequencies, [0.0] * 100 + [1.0] * 100)
+
+
+def test_plateau_of_a_loop_that_does_not_oppose_the_step_fails():
+    frequencies = [1e3 * 10 ** (step / 50) for step in range(200)]
+    with pytest.raises(cmfb_post.BenchError, match="does not oppose"):
+        cmfb_post.plateau(frequencies, [-1.0] * 200)
+
+
+def test_plateau_width_of_a_known_loop(tmp_path):
+    result = run_file(write_leaky(tmp_path, "leaky", 0.6, 4.5e6, 400))
+    assert result.returncode == 0, result.stderr
+    assert values(result.stdout)["k_width"] == pytest.approx([plateau_width(400)] * 2, rel=0.01)
+
+
+@pytest.mark.parametrize("factor, passes", [(1.03, True), (1 / 1.03, False)])
+def test_loop_gain_must_be_an_integrator_over_the_plateau(tmp_path, factor, passes):
+    result = run_file(write_leaky(tmp_path, "leaky", 0.6, 4.5e6, factor * resolution_limit()))
     assert (result.returncode == 0) == passes, result.stderr
+    if not passes:
+        assert "integrator within 1%" in result.stderr
+
+
+# the lowest crossover found in the operating range, at ss, 3.0 V, 125 C, resistors low on
+# the extracted netlist (Studies, Crossings), with a margin of 69.8 degrees and a plateau
+# 11.0 wide, which a pole of 2.8 kHz in the integrator gives the two-pole loop
+LOWEST_UGF = 1.456e6
+LOWEST_UGF_POLE = 2 * math.pi * 2.8e3
+LOWEST_UGF_ZETA = make_cases.zeta_for(69.8)
+
+# such a loop settles within the bench's record down to a crossover of 199.5 kHz
+SLOWEST_SETTLED_UGF = 199.5e3
+BENCH_RECORD = 3e-6
+
+
+def test_bench_record_is_the_one_of_the_cases():
+    assert "tran 2n 3u" in (ROOT / "benches" / "cmfb.sp").read_text()
+
+
+def test_lowest_crossover_in_range_is_read(tmp_path):
+    result = run_file(write_two_pole(tmp_path, "slow", LOWEST_UGF_ZETA, LOWEST_UGF,
+                                     LOWEST_UGF_POLE, BENCH_RECORD))
+    assert result.returncode == 0, result.stderr
+    rows = values(result.stdout)
+    assert rows["ugf_mhz"] == pytest.approx([LOWEST_UGF / 1e6] * 2, rel=0.01)
+    assert rows["phase_margin"] == pytest.approx([69.8] * 2, abs=0.5)
+    assert rows["k_width"] == pytest.approx([11.0] * 2, rel=0.05)
+
+
+@pytest.mark.parametrize("factor, passes", [(1.03, True), (1 / 1.03, False)])
+def test_crossover_just_inside_and_outside_what_the_record_resolves(tmp_path, factor, passes):
+    result = run_file(write_two_pole(tmp_path, "slowest", LOWEST_UGF_ZETA,
+                                     factor * SLOWEST_SETTLED_UGF, LOWEST_UGF_POLE, BENCH_RECORD))
+    assert (result.returncode == 0) == passes, result.stderr
+    if not passes:
+        assert "not settled" in result.stderr
 
 
 def synthetic(peak, offset, tail_spread):
@@ -208,3 +294,16 @@ def test_missing_log_fails(tmp_path):
     result = run_file(tmp_path / "absent.txt")
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+@pytest.mark.parametrize("points, passes", [(99, False), (100, True)])
+def test_response_points_either_side_of_the_fewest(tmp_path, points, passes):
+    lines = [" time cm drive"] + [f" {index * 2e-9:.6e} 1.25 {1e-5 if index > 10 else 0:.6e}"
+                                  for index in range(points)]
+    path = tmp_path / "short"
+    path.write_text("\n".join(lines) + "\n")
+    if passes:
+        assert len(cmfb_post.read_response(path)[0]) == 100
+    else:
+        with pytest.raises(cmfb_post.BenchError, match="only 99 points"):
+            cmfb_post.read_response(path)

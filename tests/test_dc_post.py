@@ -1,4 +1,5 @@
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -61,13 +62,13 @@ def test_levels_at_tt():
     result = run_file(CASES / "tt" / "run.txt")
     assert result.returncode == 0, result.stderr
     rows = values(result.stdout)
-    assert rows["vod"] == pytest.approx([315.99] * 4)
-    assert rows["vos"] == pytest.approx([1246.305] * 4)
+    assert rows["vod"] == pytest.approx([323.52] * 4)
+    assert rows["vos"] == pytest.approx([1247.6] * 4)
     assert rows["delta_vod"] == [0.0]
     assert rows["delta_vos"] == [0.0]
     assert rows["start_spread"] == [0.0]
-    assert rows["vref_error"] == pytest.approx([1.0])
-    assert rows["settle"] == pytest.approx([6315.0], abs=0.1)
+    assert rows["vref_error"] == pytest.approx([1.02])
+    assert rows["settle"] == pytest.approx([1603.671], abs=0.001)
     assert rows["polarity_errors"] == [0]
 
 
@@ -170,7 +171,7 @@ def test_each_polarity_error_is_counted(tmp_path, wrong):
     assert result.returncode == 0, result.stderr
     rows = values(result.stdout)
     assert rows["polarity_errors"] == [len(wrong)]
-    assert rows["vod"] == pytest.approx([315.99] * 4)
+    assert rows["vod"] == pytest.approx([323.52] * 4)
 
 
 def test_equal_outputs_count_as_a_polarity_error(tmp_path):
@@ -192,13 +193,13 @@ def test_missing_state_fails(tmp_path):
 
 
 def test_garbled_number_fails(tmp_path):
-    result = run_edited_log(tmp_path, lambda text: text.replace("outn 1.08831", "outn 1.0x831", 1))
+    result = run_edited_log(tmp_path, lambda text: re.sub(r"outn 1\.", "outn 1.x", text, count=1))
     assert_fails(result, "outn is not a number")
 
 
 def test_failed_measure_fails(tmp_path):
     # ngspice leaves the variable name in place when a measure fails
-    result = run_edited_log(tmp_path, lambda text: text.replace("outp 1.4043", "outp $&vp", 1))
+    result = run_edited_log(tmp_path, lambda text: re.sub(r"outp \S+", "outp $&vp", text, count=1))
     assert_fails(result, "outp is not a number")
 
 
@@ -239,6 +240,52 @@ def test_truncated_waveform_fails(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:40]) + "\n")
     assert_fails(run_file(folder / "run.txt"), "din high start VDD: not settled")
+
+
+def replaced_waveform(tmp_path, rows):
+    """The synthetic cases at the tt levels, with the waveform of din high from 0 V replaced by rows."""
+    specs = [make_cases.case(din, start) for din, start in ((1, 0), (1, 1), (0, 0), (0, 1))]
+    log = make_cases.write(tmp_path / "replaced", specs)
+    lines = [" time vod vos"] + [f" {time:.10e} {vod:.10e} {vos:.10e}" for time, vod, vos in rows]
+    (log.parent / "dc_din1_start0").write_text("\n".join(lines) + "\n")
+    return log
+
+
+def settled_levels():
+    outp, outn = make_cases.HIGH
+    return outp - outn, (outp + outn) / 2
+
+
+@pytest.mark.parametrize("points, passes", [(9, False), (10, True)])
+def test_waveform_points_either_side_of_the_fewest(tmp_path, points, passes):
+    # the ramp from 0 V reaches its level at 5 us, later than every other case
+    vod, vos = settled_levels()
+    rows = [(0.0, 0.0, 0.0)] + [((5 + index) * 1e-6, vod, vos) for index in range(points - 1)]
+    assert dc_post.FEWEST_POINTS == 10
+    result = run_file(replaced_waveform(tmp_path, rows))
+    if passes:
+        assert result.returncode == 0, result.stderr
+        assert values(result.stdout)["settle"] == pytest.approx([5000 * (1 - 1e-3 / vos)], abs=0.01)
+    else:
+        assert_fails(result, "only 9 points")
+
+
+@pytest.mark.parametrize("span, passes", [(200e-9, False), (201e-9, True)])
+def test_waveform_span_either_side_of_the_averaging_interval(tmp_path, span, passes):
+    vod, vos = settled_levels()
+    rows = [(index * span / 10, vod, vos) for index in range(11)]
+    result = run_file(replaced_waveform(tmp_path, rows))
+    if passes:
+        assert result.returncode == 0, result.stderr
+        assert values(result.stdout)["settle"] == pytest.approx([4000], abs=0.01)
+    else:
+        assert_fails(result, "shorter than the averaging interval")
+
+
+def test_empty_waveform_fails(tmp_path):
+    folder = copied("tt", tmp_path)
+    (folder / "dc_din0_start0").write_text("")
+    assert_fails(run_file(folder / "run.txt"), "does not start with the columns")
 
 
 def test_file_named_twice_fails(tmp_path):

@@ -1,33 +1,29 @@
-import importlib.util
 import pathlib
 import re
 import subprocess
 import sys
-import tomllib
 
 import pytest
 
-from spice import run_bench
+from spice import load_module, run_bench
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "edges"
 POST = ROOT / "benches" / "edges_post.py"
 DECK = ROOT / "benches" / "edges.sp"
 
-spec = importlib.util.spec_from_file_location("edges_post", POST)
-edges_post = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(edges_post)
+edges_post = load_module("edges_post", POST)
 
-# differential time constant at tt: 50 ohm x (2 pF + 0.13 pF of the output's own) = 107 ps,
-# so 20 to 80% takes 1.39 tau = 148 ps, plus about 100 ps while the switches steer the current
-# (the input and pre-driver edges): 250 ps, held to 125 to 500 ps to catch a factor of 2
-ESTIMATE_PS = 250
-
-
-def limit(row):
-    limits = tomllib.loads((ROOT / "signoff" / "lvds_tx.limits.toml").read_text())
-    (found,) = [entry for entry in limits["spec"] if entry["name"] == row]
-    return found["max"]
+# Each side is 50 ohm of the load on 2 pF and 0.25 pF of the bridge (ac at 1 GHz, schematic at
+# tt), so tau = 112 ps and the pole alone gives 1.39 tau = 156 ps from 20 to 80%. The bridge
+# current turns over in 145 ps (10 to 90%) on a rise, where MP1 and MN2 take it, and in 118 ps on
+# a fall, where MP2 and MN1 do (probes in the switch sources, schematic at tt). A ramp's 20-80
+# time is 0.75 of its 10-90 time, and taking it in quadrature with the pole's gives
+# sqrt(156^2 + 109^2) = 190 ps and sqrt(156^2 + 89^2) = 180 ps.
+ESTIMATE_PS = {"rise": 190, "fall": 180}
+# +-25% leaves a reading doubled or halved outside. The two estimates lie 6% apart, inside the
+# band, so a rise and fall swapped by the post script would still pass here.
+BAND = 0.25
 
 
 def run_file(path):
@@ -56,27 +52,30 @@ def tt_text():
     return (CASES / "tt.txt").read_text()
 
 
+def edit_line(text, prefix, change):
+    """text with the one line that starts with prefix passed through change."""
+    lines = text.splitlines()
+    (index,) = [index for index, line in enumerate(lines) if line.startswith(prefix)]
+    lines[index] = change(lines[index])
+    return "\n".join(lines) + "\n"
+
+
 def test_edges_at_tt():
     result = run_file(CASES / "tt.txt")
-    assert result.returncode == 0
+    assert result.returncode == 0, result.stderr
     rows = values(result.stdout)
-    assert rows["rise"] == pytest.approx([258.9, 258.8], abs=0.05)
-    assert rows["fall"] == pytest.approx([206.2, 206.0], abs=0.05)
-    assert rows["low"] == pytest.approx([-317.5, -317.5, -317.4], abs=0.05)
-    assert rows["high"] == pytest.approx([316.6, 316.5], abs=0.05)
+    assert rows["rise"] == pytest.approx([188.5, 188.3], abs=0.05)
+    assert rows["fall"] == pytest.approx([190.5, 190.5], abs=0.05)
+    assert rows["low"] == pytest.approx([-323.4, -323.4, -323.4], abs=0.05)
+    assert rows["high"] == pytest.approx([323.4, 323.4], abs=0.05)
 
 
-def test_rise_just_under_the_limit():
-    rows = values(run_file(CASES / "rise_under.txt").stdout)
-    assert rows["rise"] == pytest.approx([399.9, 399.9], abs=0.05)
-    assert max(rows["rise"]) <= limit("rise")
-
-
-def test_rise_just_over_the_limit():
-    rows = values(run_file(CASES / "rise_over.txt").stdout)
-    assert rows["rise"] == pytest.approx([399.9, 400.1], abs=0.05)
-    assert max(rows["rise"]) > limit("rise")
-    assert max(rows["fall"]) <= limit("fall")
+def test_edge_times_printed_to_a_tenth_of_a_ps():
+    result = run_file(CASES / "near_400.txt")
+    assert result.returncode == 0, result.stderr
+    rows = values(result.stdout)
+    assert rows["rise"] == pytest.approx([399.9, 400.1], abs=0.01)
+    assert rows["fall"] == pytest.approx([250.0, 250.0], abs=0.01)
 
 
 @pytest.mark.parametrize(
@@ -114,8 +113,9 @@ def test_swing_just_either_side_of_the_floor(tmp_path, level, passes):
 
 
 def test_inverted_output_fails(tmp_path):
-    text = re.sub(r"diff (-?)", lambda match: "diff " + ("" if match[1] else "-"), tt_text())
-    assert "diff 0.317453" in text
+    text = re.sub(r"^(settled bit \d din \d diff )(-?)", lambda match: match[1] + ("" if match[2] else "-"),
+                  tt_text(), flags=re.M)
+    assert "bit 3 din 0 diff 0.3" in text and "bit 4 din 1 diff -0.3" in text
     assert fails(run(text, tmp_path))
 
 
@@ -127,28 +127,29 @@ def test_edge_kind_against_the_data_fails(tmp_path):
 
 
 def test_crossings_out_of_order_fail(tmp_path):
-    text = tt_text().replace("t20 5.05898E-08 t80 5.0796E-08", "t20 5.0796E-08 t80 5.05898E-08")
-    result = run(text, tmp_path)
+    swap = lambda line: re.sub(r"t20 (\S+) t80 (\S+)", r"t20 \2 t80 \1", line)
+    result = run(edit_line(tt_text(), "edge bit 5", swap), tmp_path)
     assert fails(result)
     assert "80% before 20%" in result.stderr
 
 
 @pytest.mark.parametrize(
-    "old, new",
+    "prefix, change",
     [
-        ("t80 6.08199E-08", "t80 6.O8199E-08"),
-        ("diff 0.316515", "diff 0.31x515"),
-        ("t20 4.05611E-08", "t20 nan"),
-        ("din 1 diff 0.316593", "din 1 diff"),
-        ("diff 0.316515", "diff $&level"),
-        ("edge bit 7 fall", "edge bit 7 falls"),
+        ("edge bit 6", lambda line: re.sub(r"t80 (\d)\.", r"t80 \1.O", line)),
+        ("settled bit 6", lambda line: line.replace(" diff 0.", " diff 0.x")),
+        ("edge bit 4", lambda line: re.sub(r"t20 \S+", "t20 nan", line)),
+        ("settled bit 4", lambda line: line.split(" diff ")[0] + " diff"),
+        ("settled bit 6", lambda line: line.split(" diff ")[0] + " diff $&level"),
+        ("edge bit 7", lambda line: line.replace(" fall ", " falls ")),
     ],
     ids=["time", "level", "not finite", "empty measure", "unset measure", "kind"],
 )
-def test_garbled_line_fails(tmp_path, old, new):
+def test_garbled_line_fails(tmp_path, prefix, change):
     text = tt_text()
-    assert old in text
-    assert fails(run(text.replace(old, new), tmp_path))
+    edited = edit_line(text, prefix, change)
+    assert edited != text
+    assert fails(run(edited, tmp_path))
 
 
 @pytest.mark.parametrize(
@@ -168,24 +169,48 @@ def test_missing_line_fails(tmp_path, prefix):
     assert fails(run("\n".join(kept) + "\n", tmp_path))
 
 
+def bits_of_tt(first, last):
+    """The tt log cut to the settled levels of bits first to last and the edges between them."""
+    kept = [
+        line for line in tt_text().splitlines()
+        if re.match(r"(settled|edge) bit (\d+) ", line)
+        and first <= int(line.split()[2]) <= last
+        and not (line.startswith("edge") and int(line.split()[2]) == first)
+    ]
+    return "\n".join(kept) + "\n"
+
+
 @pytest.mark.parametrize("bits, missing", [((3, 4), "fall 0"), ((4, 5), "rise 0")])
 def test_missing_edge_kind_fails(tmp_path, bits, missing):
     # a single edge is the only log with one kind whose levels and edges still agree
-    first, second = bits
-    kept = [
-        line for line in tt_text().splitlines()
-        if line.startswith((f"settled bit {first}", f"settled bit {second}", f"edge bit {second}"))
-    ]
-    assert len(kept) == 3
-    result = run("\n".join(kept) + "\n", tmp_path)
+    text = bits_of_tt(*bits)
+    assert len(text.splitlines()) == 3
+    result = run(text, tmp_path)
     assert fails(result)
     assert missing in result.stderr
 
 
+@pytest.mark.parametrize(
+    "bits, found",
+    [((4, 7), "rise 1, fall 2"), ((3, 6), "rise 2, fall 1"), ((3, 7), None)],
+    ids=["one rise", "one fall", "two of each"],
+)
+def test_edge_count_either_side_of_the_minimum(tmp_path, bits, found):
+    assert edges_post.MIN_EDGES == 2
+    result = run(bits_of_tt(*bits), tmp_path)
+    if found is None:
+        assert result.returncode == 0, result.stderr
+        rows = values(result.stdout)
+        assert len(rows["rise"]) == 2 and len(rows["fall"]) == 2
+    else:
+        assert fails(result)
+        assert f"edges found: {found}, at least 2 of each" in result.stderr
+
+
 def test_line_printed_twice_fails(tmp_path):
     text = tt_text()
-    for line in ("settled bit 4 din 1 diff 0.316593", "edge bit 6 rise t20 6.05611E-08 t80 6.08199E-08"):
-        assert line in text
+    for prefix in ("settled bit 4", "edge bit 6"):
+        (line,) = [line for line in text.splitlines() if line.startswith(prefix)]
         assert fails(run(text + line + "\n", tmp_path))
 
 
@@ -194,10 +219,15 @@ def test_empty_and_missing_log_fail(tmp_path):
     assert fails(run_file(tmp_path / "absent.log"))
 
 
+def test_hand_estimate_band_leaves_a_factor_of_2():
+    assert (1 + BAND) / (1 - BAND) < 2
+
+
 def test_deck_at_tt_against_hand_estimate(tmp_path):
     output = run_bench(DECK, "tt", tmp_path)
     rows = edges_post.figures(*edges_post.read_log(output))
-    times = [(name, value) for name, value in rows if name in ("rise", "fall")]
-    assert sorted(name for name, _ in times) == ["fall", "fall", "rise", "rise"]
+    times = [(name, value) for name, value in rows if name in ESTIMATE_PS]
+    assert [name for name, _ in times] == ["rise", "fall", "rise", "fall"]
     for name, value in times:
-        assert ESTIMATE_PS / 2 < value < ESTIMATE_PS * 2, f"{name} {value:.1f} ps"
+        estimate = ESTIMATE_PS[name]
+        assert estimate * (1 - BAND) < value < estimate * (1 + BAND), f"{name} {value:.1f} ps"

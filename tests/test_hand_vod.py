@@ -45,8 +45,8 @@ def test_vod_at_tt_agrees_with_hand_calculation(tmp_path):
     vods = [float(line.split(" = ")[1]) for line in post.stdout.splitlines() if line.startswith("vod ")]
     assert len(vods) == 4
     expected = hand_vod()
-    # 10% holds the kit's contact resistance and the mirror's drain-voltage error,
-    # and still fails a factor of 2 or a lost sense resistor
+    # 10% holds the kit's contact resistance and the mirror's drain-voltage error, and still
+    # fails a factor of 2. A lost sense resistor moves VOD by about 0.55% and passes.
     for vod in vods:
         assert vod == pytest.approx(expected, rel=0.10)
 

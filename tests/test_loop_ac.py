@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import os
 import pathlib
@@ -7,7 +6,7 @@ import sys
 
 import pytest
 
-from spice import run_bench
+from spice import load_module
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "cmfb.sp"
@@ -16,9 +15,9 @@ STUDY = ROOT / "studies" / "loop_ac.py"
 
 sys.path.insert(0, str(ROOT / "studies"))
 
-spec = importlib.util.spec_from_file_location("loop_ac", STUDY)
-loop_ac = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(loop_ac)
+import corners  # noqa: E402
+
+loop_ac = load_module("loop_ac", STUDY)
 
 # The bench is held to what its own post script reads from the study's Z_open / (1 + L).
 # The transient and the AC analysis differ by 0.13 degrees and 2.0 % at tt on the
@@ -28,19 +27,37 @@ MARGIN_TOLERANCE = 1
 UGF_TOLERANCE = 0.05
 
 # The bench counts the proportional part of the loop admittance, from the zero of xrz and
-# xcc, in the output admittance, so the broken loop crosses over 1.3 to 1.9 times higher
-# and its margin differs by definition. With the ten-unit degeneration resistor the broken
-# loop's margin lies 3.0 degrees below the bench's at tt and 5.1 below to 1.5 above at the
-# other locked corners, on the schematic. An earlier design with fourteen units read 0.9 to
-# 2.8 degrees above, so the sign is not fixed, and the test bounds only the distance, at
-# tt, by the 5 degrees that held the bench to the broken loop before the zero.
+# xcc, in the output admittance, so the broken loop crosses over higher and its margin
+# differs by definition. The band bounds that distance both ways, and the broken loop may
+# lie no more than 1 degree below the bench, whose margin feeds the binding row.
 BROKEN_LOOP_DISTANCE = 5
+BROKEN_LOOP_BELOW = 1
+CORNERS = ["tt", "ff_cold"]
+BACKSTOP = 900
+# the bench's 3 us at steps of 2 ns take about 1500 time points
+BENCH_POINTS = 5000
 
 
-def bench_figures(workdir):
-    run_bench(BENCH, "tt", workdir)
-    result = subprocess.run([sys.executable, str(POST), str(workdir / "run.log")],
-                            capture_output=True, text=True)
+def simulate(command, **options):
+    try:
+        return subprocess.run(command, capture_output=True, text=True, timeout=BACKSTOP,
+                              **options)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"{' '.join(map(str, command))} ran past the {BACKSTOP} s backstop")
+
+
+def bench_figures(workdir, corner):
+    header, _ = corners.header(corner)
+    deck = [BENCH.read_text().splitlines()[0], header, f".include {loop_ac.NETLIST}"]
+    for line in BENCH.read_text().splitlines()[1:]:
+        if line.split()[:1] == ["tran"]:
+            deck.append(f"stop after {BENCH_POINTS}")
+        deck.append(line)
+    workdir.mkdir(parents=True)
+    corners.spinit(workdir)
+    output = corners.run_deck(workdir / "run.sp", "\n".join(deck) + "\n", BACKSTOP)
+    (workdir / "run.log").write_text(output)
+    result = simulate([sys.executable, str(POST), str(workdir / "run.log")])
     assert result.returncode == 0, result.stderr
     rows = {}
     for line in result.stdout.splitlines():
@@ -50,9 +67,9 @@ def bench_figures(workdir):
             for index, state in enumerate(("high", "low"))}
 
 
-def study_figures(workdir):
-    result = subprocess.run([sys.executable, str(STUDY), "--workdir", str(workdir)],
-                            capture_output=True, text=True, cwd=ROOT, timeout=900)
+def study_figures(workdir, corner):
+    result = simulate([sys.executable, str(STUDY), "--corner", corner, "--workdir", str(workdir)],
+                      cwd=ROOT)
     assert result.returncode == 0, result.stderr
     rows = {}
     names = []
@@ -67,10 +84,11 @@ def study_figures(workdir):
     return rows
 
 
-@pytest.fixture(scope="module")
-def figures(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("loop")
-    return bench_figures(folder / "bench"), study_figures(folder / "ac")
+@pytest.fixture(scope="module", params=CORNERS)
+def figures(request, tmp_path_factory):
+    folder = tmp_path_factory.mktemp(f"loop_{request.param}")
+    return (bench_figures(folder / "bench", request.param),
+            study_figures(folder / "ac", request.param))
 
 
 @pytest.mark.parametrize("state", ["high", "low"])
@@ -94,9 +112,15 @@ def test_broken_loop_margin_follows_the_bench(figures, state):
                                                          abs=BROKEN_LOOP_DISTANCE)
 
 
+@pytest.mark.parametrize("state", ["high", "low"])
+def test_broken_loop_margin_not_below_the_bench(figures, state):
+    bench, study = figures
+    assert study[state]["phase_margin"] >= bench[state]["phase_margin"] - BROKEN_LOOP_BELOW
+
+
 def run_study(tmp_path, *arguments, env=None):
-    return subprocess.run([sys.executable, str(STUDY), "--workdir", str(tmp_path), *arguments],
-                          capture_output=True, text=True, cwd=ROOT, env=env, timeout=900)
+    return simulate([sys.executable, str(STUDY), "--workdir", str(tmp_path), *arguments],
+                    cwd=ROOT, env=env)
 
 
 def test_netlist_without_the_amplifier_input_fails(tmp_path):

@@ -145,6 +145,29 @@ def test_a_sweep_without_a_quantity_fails(small_sweep):
         tables.assemble(plots, header, tablecase.SMALL, raw)
 
 
+@pytest.mark.parametrize("quantity, value, message", [
+    ("gm", np.nan, "gm is not finite everywhere"),
+    ("vth", np.inf, "vth is not finite everywhere"),
+    ("id", -1e-12, "id is not positive everywhere"),
+    ("id", 0.0, "id is not positive everywhere"),
+    ("gds", 0.0, "gds is not positive everywhere"),
+    ("id", 1e-30, None),
+], ids=["gm nan", "vth infinite", "id negative", "id zero", "gds zero", "id just above zero"])
+def test_a_sweep_with_one_bad_value_fails(small_sweep, quantity, value, message):
+    header, raw = small_sweep
+    plots = rawfile.read(raw)
+    # point 7 of drain step 1 is VSB 0 and VGS 0.7 V of the third length
+    name = f"@m.xl2.msky130_fd_pr__nfet_g5v0d10v5[{quantity}]"
+    (key,) = [key for key in (name, f"i({name})", f"v({name})") if key in plots[1]]
+    plots[1][key][7] = value
+    if message is None:
+        arrays = tables.assemble(plots, header, tablecase.SMALL, raw)
+        assert arrays[quantity][2, 0, 1, 7] == value
+    else:
+        with pytest.raises(TableError, match=message):
+            tables.assemble(plots, header, tablecase.SMALL, raw)
+
+
 def test_a_truncated_raw_file_fails(small_sweep, tmp_path):
     header, raw = small_sweep
     data = raw.read_bytes()

@@ -41,7 +41,7 @@ def drive(time):
     return STEP * min(1.0, (time - START) / SAMPLE)
 
 
-def response(conductance, gain, pole=0.0):
+def response(conductance, gain, pole=0.0, length=LENGTH):
     """Samples of (time, common mode, drive), integrated by RK4 in 100 steps a sample.
 
     pole (rad/s) turns the loop's integrator into a finite-gain amplifier, K/(s + pole).
@@ -55,7 +55,7 @@ def response(conductance, gain, pole=0.0):
     state = (0.0, 0.0)
     substeps = 100
     step = SAMPLE / substeps
-    for sample in range(int(round(LENGTH / SAMPLE)) + 1):
+    for sample in range(int(round(length / SAMPLE)) + 1):
         time = sample * SAMPLE
         rows.append((time, LEVEL + state[0], drive(time)))
         for substep in range(substeps):
