@@ -14,9 +14,9 @@ capacitance of the outputs at crossover, so ugf_ratio is the ratio of the imagin
 the real part of Y there.
 
 The zero of xrz and xcc gives the loop admittance a proportional part, which this reading
-counts in Y. On the schematic of commit 9fef11e the loop broken at the amplifier crosses
-over 1.3 to 1.9 times higher than L at the locked corners, with a margin between 5.1
-degrees below and 1.5 degrees above, for the same closed-loop impedance.
+counts in Y. On the schematic of commit 8021376 the loop broken at the amplifier crosses
+over 1.8 to 2.7 times higher than L at the locked corners, with a margin 0.3 to 2.1
+degrees above, for the same closed-loop impedance.
 studies/loop_ac.py passes the impedance of its AC analysis to impedance_figures to give
 the figures this bench should read.
 

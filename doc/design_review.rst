@@ -56,7 +56,7 @@ Two readings of the plan and the specification, made before any design work, fou
      - low
      - The whole common-mode loop lies inside the cell, so a bench cannot break it, and injecting at VREF measures the side path through the sink.
      - The cmfb bench injects a common-mode current step into both outputs and reads the loop gain from the closed-loop impedance.
-     - The cmfb bench at every locked corner in ``signoff run``, and ``studies/loop_ac.py``, which breaks the loop on the schematic (Studies, Common-mode loop). ``tests/test_loop_ac.py`` runs both at tt and ff_cold, holds the bench within 1 degree and 5% of the study's reading of the closed-loop impedance and the broken loop's margin within 5 degrees of the bench's, and requires the broken loop's margin to be no more than 1 degree below the bench's (R5-2). On the schematic of the compensation with xrz of 16 um and xcc of 10 fingers, the broken loop's margin lies 0.6 degrees above the bench's at tt and 1.1 above at ff_cold.
+     - The cmfb bench at every locked corner in ``signoff run``, and ``studies/loop_ac.py``, which breaks the loop on the schematic (Studies, Common-mode loop). ``tests/test_loop_ac.py`` runs both at tt and ff_cold, holds the bench within 1 degree and 5% of the study's reading of the closed-loop impedance and the broken loop's margin within 5 degrees of the bench's, and requires the broken loop's margin to be no more than 1 degree below the bench's (R5-2). On the schematic of commit 8021376, the broken loop's margin lies 0.6 degrees above the bench's at tt and 1.1 above at ff_cold.
    * - DR-10
      - low
      - Bridge devices sized at ss_hot miss their tt operating point by design, which hides a real lookup error in the trust check.
@@ -106,7 +106,7 @@ Two readings of the plan and the specification, made before any design work, fou
      - medium
      - With MP1 and MN1 on one gate net and MP2 and MN2 on the other, no NMOS switch conducts for a moment at every falling DIN edge, and the sink drain fell to 0.39 V at ss, 3.0 V, -40 C, resistors high, below the saturation voltage of MS.
      - The pre-driver gives each switch its own gate and times both pairs make-before-break.
-     - ``studies/transitions.py`` at tt, ss_hot, ss_cold_high and ff_cold on the schematic of the compensation with xrz of 16 um and xcc of 10 fingers. The lowest sink drain is 893 mV at ss_hot and 959 mV at ss_cold_high, at least 400 mV above the saturation voltage of MS (Studies, Data at 400 Mb/s). On the schematic of commit 9fef11e it was 920 and 972 mV.
+     - ``studies/transitions.py`` at tt, ss_hot, ss_cold_high and ff_cold on the schematic of commit 8021376. The lowest sink drain is 893 mV at ss_hot and 959 mV at ss_cold_high, at least 400 mV above the saturation voltage of MS (Studies, Data at 400 Mb/s). On the schematic of commit 9fef11e it was 920 and 972 mV.
    * - R4-1
      - high
      - The cmfb bench reads the loop as an integrator in parallel with the output admittance, so above the series zero it cannot see the gain margin, a second crossover or poles far above crossover.
@@ -116,17 +116,17 @@ Two readings of the plan and the specification, made before any design work, fou
      - high
      - Above the zero the compensation capacitor sits behind xrz, so the data edges move the MC gate and the source current, and no bench with data at speed exists yet.
      - Not changed. The eye400 bench waits for the PRBS7 source.
-     - ``studies/transitions.py`` at ss_hot on the schematic of commit 9fef11e, with and without xrz: the source current moves by -0.68 to +3.10% with it and -0.42 to +2.08% without, and the common mode by 103.3 and 103.2 mV pp. On the schematic of the compensation with xrz of 16 um and xcc of 10 fingers, the source current moves by -1.04 to +2.34% at tt, ss_hot, ss_cold_high and ff_cold, and the common mode by at most 59 mV pp (Studies, Data at 400 Mb/s). Pending row ``bolvod:review:DR-1``.
+     - ``studies/transitions.py`` at ss_hot on the schematic of commit 9fef11e, with and without xrz: the source current moves by -0.68 to +3.10% with it and -0.42 to +2.08% without, and the common mode by 103.3 and 103.2 mV pp. On the schematic of commit 8021376, the source current moves by -1.04 to +2.34% at tt, ss_hot, ss_cold_high and ff_cold, and the common mode by at most 59 mV pp (Studies, Data at 400 Mb/s). Pending row ``bolvod:review:DR-1``.
    * - R4-3
      - high
      - Every bench starts with the biases settled, so a power-up from 0 V, in which ``pbias`` rises with VDD before the reference current flows and the clamp may act on the MC gate, is never run.
      - None needed so far: every power-up run settles at the levels of the dc bench at its corner.
-     - ``python3 studies/powerup.py CORNER`` ramps VDD, with DIN tied to it, in 1 us and in 100 us with VREF rising alongside, and in 1 us with VREF 5 us later. At tt, ss_hot, ff_cold, ss_cold_high, ff_hot_low_3v0, sf_cold_low_3v6, fs_cold_high_3v0 and both headroom crossings, on the schematic of the compensation with xrz of 16 um and xcc of 10 fingers, every case settles at most 4.63 us after the last ramp, at levels within 0.01 mV of the dc bench's on the schematic at the same corner (Studies, Power-up). On the schematic of commit 9fef11e the same cases at the first seven corners settled within 4.54 us, and only tt was compared with the dc bench. ``tests/test_powerup.py`` holds its settle measurement.
+     - ``python3 studies/powerup.py CORNER`` ramps VDD, with DIN tied to it, in 1 us and in 100 us with VREF rising alongside, and in 1 us with VREF 5 us later. At tt, ss_hot, ff_cold, ss_cold_high, ff_hot_low_3v0, sf_cold_low_3v6, fs_cold_high_3v0 and both headroom crossings, on the schematic of commit 8021376, every case settles at most 4.63 us after the last ramp, at levels within 0.01 mV of the dc bench's on the schematic at the same corner (Studies, Power-up). On the schematic of commit 9fef11e the same cases at the first seven corners settled within 4.54 us, and only tt was compared with the dc bench. ``tests/test_powerup.py`` holds its settle measurement.
    * - R4-4
      - medium
      - At ss and -40 C the tails of the amplifier have the least headroom, and mismatch was sampled only at tt and at the two crossings that set VOD's extremes.
      - Not changed.
-     - 40 mismatch samples at ss_cold_high on the extracted netlist of commit 9fef11e: vos 1223.7 to 1265.5 mV, against 1226.0 to 1263.7 mV at tt, and settle 2482 to 2531 ns (Studies, Mismatch at the extreme crossings), beside the dc and cmfb benches at that crossing (Studies, Crossings).
+     - 40 mismatch samples at ss_cold_high on the extracted netlist of commit 8021376: vos 1219.9 to 1272.3 mV, against 1223.9 to 1269.5 mV at tt in CI, and settle 2501 to 2597 ns (Studies, Mismatch at the extreme crossings), beside the dc and cmfb benches at that crossing (Studies, Crossings). On commit 9fef11e the same samples gave vos 1223.7 to 1265.5 mV and settle 2482 to 2531 ns.
    * - R5-1
      - high
      - At ss and sf, 3.0 V, 125 C, resistors low, the slow PMOS carries the most current (I_OUT about 3.56 mA) at the least supply. On the hand-sized output stage of commit e0b57a6, MC1 had 0.52 V against a VDSsat of 0.675 V there (0.51 against 0.666 V at sf), its gain fell, and on the extracted netlist the cmfb bench read a crossover of 0.70 MHz, which its post script refused because it read the integrator gain between fixed frequencies of 30 and 100 kHz. The binding row ``cmfb_phase_margin`` had no figure at two corners inside the operating range.

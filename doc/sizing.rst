@@ -141,6 +141,6 @@ MD carries 51.0 uA in 15 um at L = 4 um, 3.4 uA/um, where the tt table gives gm/
 Trust check
 -----------
 
-``make trust`` runs one ngspice process on the committed netlist at tt with the dc bench's testbench, an operating point with DIN high and one with DIN low, and compares ID, gm and VDSsat of every device that the tool sized with its tt prediction, in the state of DIN in which it conducts. The loop must hold the output common mode within 50 mV of 1.25 V and VOD must take the sign of DIN, else nothing is compared. A difference above 10% is a miss. A sized device whose predictions lack ``tt`` is refused, whatever other corner it holds (DR-10).
+``make trust`` runs one ngspice process on the committed netlist at tt with the dc bench's testbench, an operating point with DIN high and one with DIN low, and compares ID, gm and VDSsat of every device that the tool sized with its tt prediction, in the state of DIN in which it conducts. The loop must hold the output common mode within 50 mV of 1.25 V and VOD must take the sign of DIN, else nothing is compared. A difference above 10% is a miss. A sized device whose predictions lack ``tt`` is refused, whatever other corner it holds (Design review findings, DR-10).
 
 The check also compares sigma(I_OUT)/I_OUT of the sink times VOD with the standard deviation of vod over the 40 mismatch samples that ``signoff run`` writes for the dc bench (``build/signoff/lvds_tx/spec/values.csv``, the mean of the two states of each sample). A ratio outside 1/1.5 to 1.5 is a miss. The check prints every comparison, the worst difference of each figure and the list of misses, and fails on a miss that ``signoff/pending`` does not list or on anything it cannot read or run. CI runs it after ``signoff run``.

@@ -1,12 +1,12 @@
 Studies
 =======
 
-These runs are made outside CI. Each names the command that made it and the design it ran on. The crossings ran on commit 7eb690b, whose output stage is sized by ``make size``. The mismatch at the extreme crossings, the data study and the common-mode loop study ran on commit 9fef11e, with the hand-sized output stage and the common-mode amplifier biased from the reference, and were not run again. The switch-level and joined-drain studies ran on the schematic of commit 06aad79 with the former amplifier, and were not run again.
+These runs are made outside CI. Each names the command that made it and the design it ran on. The crossings, switch levels, data, power-up, joined-drain and common-mode loop studies ran on the design of commit 8021376, whose output stage is sized by ``make size`` and whose compensation has xrz of 16 um and xcc of 10 fingers. The mismatch at the extreme crossings ran on commit 9fef11e, with the hand-sized output stage, and was not run again.
 
 Crossings
 ---------
 
-The locked corners leave out the crossings of process, supply, temperature and resistor section that the operating range allows. ``studies/crossings.toml`` adds them to the locked corners, together with sf at 3.0 V hot and cold for the reference (DR-3) and the sizing's headroom corner, ss and sf at 3.0 V, 125 C and resistors low (R5-1). The dc, edges and cmfb benches ran on the RC-extracted netlist of the design with xrz of 16 um and xcc of 10 fingers, with ``signoff sim studies/crossings.toml dc cmfb edges -j 4 --samples 0``, which also runs the locked corners (README, Figures). The ranges span both states and, for the dc bench, both starts. start_spread is 0 and polarity_errors 0 at every crossing, and no bench refused a reading at any crossing.
+The locked corners leave out the crossings of process, supply, temperature and resistor section that the operating range allows. ``studies/crossings.toml`` adds them to the locked corners, together with sf at 3.0 V hot and cold for the reference (Design review findings, DR-3) and the sizing's headroom corner, ss and sf at 3.0 V, 125 C and resistors low (Design review findings, R5-1). The dc, edges and cmfb benches ran on the RC-extracted netlist of commit 8021376, with ``signoff sim studies/crossings.toml dc cmfb edges -j 4 --samples 0``, which also runs the locked corners (README, Figures). The ranges span both states and, for the dc bench, both starts. start_spread is 0 and polarity_errors 0 at every crossing, and no bench refused a reading at any crossing.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +90,7 @@ The locked corners leave out the crossings of process, supply, temperature and r
      - 0.87
      - 2639
 
-VOD stays inside 250 to 400 mV at every crossing, with the least margin at ff_hot_high_3v0 (265.8 mV) and the most VOD at ss_cold_low_3v6 (386.7 mV). At the headroom corner VOD is 352 mV and VOS stays within 3.3 mV of VREF, so the current sources keep control of the common mode at the most current and the least supply. The voltage across R_REF stays within 0.94 mV of VREF, so the PMOS pass device holds the reference at the slow-NMOS and slow-PMOS crossings (DR-3). Every start settles within 1 mV after at most 2744 ns (ss_hot), inside the bench's 7 us and the 5000 ns of the settle row.
+VOD stays inside 250 to 400 mV at every crossing, with the least margin at ff_hot_high_3v0 (265.8 mV) and the most VOD at ss_cold_low_3v6 (386.7 mV). At the headroom corner VOD is 352 mV and VOS stays within 3.3 mV of VREF, so the current sources keep control of the common mode at the most current and the least supply. There MC1 keeps 149 mV above its VDSsat at ss_hot_low_3v0 and 142 mV at sf_hot_low_3v0, read from an operating point of the schematic (Switch levels), since the extracted netlist renumbers its devices. The voltage across R_REF stays within 0.94 mV of VREF, so the PMOS pass device holds the reference at the slow-NMOS and slow-PMOS crossings (Design review findings, DR-3). Every start settles within 1 mV after at most 2744 ns (ss_hot), inside the bench's 7 us and the 5000 ns of the settle row.
 
 .. list-table::
    :header-rows: 1
@@ -190,12 +190,12 @@ VOD stays inside 250 to 400 mV at every crossing, with the least margin at ff_ho
 
 The table gives the slower edge, the lower phase margin and unity-gain frequency, the higher ugf_ratio and the narrower K plateau of the two states. The edges stay below the 400 ps stretch rows at every crossing, the slowest being the fall at sf_hot_low_3v6 (311.5 ps). The common-mode loop keeps at least 67.5 degrees (sf, a locked corner) and its unity-gain frequency at most 0.42 of the output pole (sf), inside the project's rows ``cmfb_phase_margin`` and ``cmfb_ugf_ratio``. The lowest unity-gain frequency, 1.46 MHz, is at ss_hot_low_3v0, and the narrowest K plateau, 10.8, at sf_hot_low_3v0, against the factor of sqrt(10) below which the post script refuses the reading. ``tests/test_cmfb_post.py`` holds a two-pole loop with the crossover, margin and plateau width of ss_hot_low_3v0, which must be read within 1% and 0.5 degrees, and the same loop at 3% above and below 199.5 kHz, the lowest crossover that settles within the bench's 3 us record.
 
-With the former compensation (xrz of 12 um, xcc of 8 fingers) and the same output stage (commit 7eb690b), the loop kept at least 63.1 degrees, ugf_ratio reached 0.51 at sf_cold_3v0, sf_cold_low_3v6 and sf, and the lowest unity-gain frequency was 1.78 MHz. The bench then read K between fixed frequencies of 30 and 100 kHz and refused a crossover below 1 MHz. At the headroom corner of that design's predecessor (commit e0b57a6), with the current sources out of saturation, the extracted crossover fell to 0.70 MHz and the reading was refused (R5-1).
+With the former compensation (xrz of 12 um, xcc of 8 fingers) and the same output stage (commit 7eb690b), the loop kept at least 63.1 degrees, ugf_ratio reached 0.51 at sf_cold_3v0, sf_cold_low_3v6 and sf, and the lowest unity-gain frequency was 1.78 MHz. The bench then read K between fixed frequencies of 30 and 100 kHz and refused a crossover below 1 MHz. At the headroom corner of that design's predecessor (commit e0b57a6), with the current sources out of saturation, the extracted crossover fell to 0.70 MHz and the reading was refused (Design review findings, R5-1).
 
 Mismatch at the extreme crossings
 ---------------------------------
 
-Mismatch is sampled only at tt in CI, where VOD has the most room. At the two crossings that put VOD nearest its limits, and at ss_cold_high, 40 mismatch samples of the extracted netlist of commit 9fef11e ran with ``signoff sim studies/crossings.toml dc --corner CORNER --samples 40``.
+Mismatch is sampled only at tt in CI, where VOD has the most room. At the two crossings that put VOD nearest its limits, and at ss_cold_high, 40 mismatch samples of the extracted netlist of commit 8021376 ran with ``signoff sim studies/crossings.toml dc --corner ss_cold_low_3v6,ff_hot_high_3v0,ss_cold_high --samples 40``.
 
 .. list-table::
    :header-rows: 1
@@ -205,19 +205,19 @@ Mismatch is sampled only at tt in CI, where VOD has the most room. At the two cr
      - vos (mV)
      - delta_vos, mean -/+ 3 sigma (mV)
    * - ss_cold_low_3v6
-     - 380.1 to 390.1
-     - 1226.9 to 1263.3
-     - -2.78 to 2.87
+     - 381.1 to 392.4
+     - 1224.4 to 1269.2
+     - -2.50 to 2.86
    * - ff_hot_high_3v0
-     - 261.4 to 267.6
-     - 1225.8 to 1263.7
-     - -1.84 to 1.86
+     - 262.4 to 268.9
+     - 1224.9 to 1268.9
+     - -1.68 to 1.89
    * - ss_cold_high
-     - 286.0 to 294.7
-     - 1223.7 to 1265.5
-     - -2.09 to 2.12
+     - 286.8 to 296.5
+     - 1219.9 to 1272.3
+     - -1.88 to 2.13
 
-ss_cold_high is sampled for the tails of the common-mode amplifier, which have the least headroom there (R4-4). Its 40 samples settle after 2482 to 2531 ns, and their vos spreads over 41.8 mV against 37.7 mV at tt (README, Figures). Every sample keeps VOD inside 250 to 400 mV, with 9.9 mV left at the high end and 11.4 mV at the low end, so the trim of R_REF is not adopted. Centring VOD at 320 mV on the extracted netlist moved about 6 mV of room from the high end to the low end against commit 06aad79 (18.1 and 6.5 mV).
+ss_cold_high is sampled for the tails of the common-mode amplifier, which have the least headroom there (Design review findings, R4-4). Its 40 samples settle after 2501 to 2597 ns, and their vos spreads over 52.4 mV against 45.6 mV at tt (README, Figures). Every sample keeps VOD inside 250 to 400 mV, with 7.6 mV left at the high end and 12.4 mV at the low end, so the trim of R_REF is not adopted. On the hand-sized output stage of commit 9fef11e the same samples left 9.9 and 11.4 mV, and vos spread over 41.8 mV at ss_cold_high.
 
 Data at 400 Mb/s
 ----------------
@@ -263,7 +263,7 @@ Data at 400 Mb/s
      - 308
      - 108, -4.5
 
-The figures are from the schematic of the compensation with xrz of 16 um and xcc of 10 fingers, whose output stage is the one that ``make size`` sizes. The common mode moves by at most 59 mV peak to peak (ff_cold), against the 150 mV of the vos_pp row. The lowest sink drain is 893 mV at ss_hot and 959 mV at ss_cold_high, the slow and cold crossing, at least 400 mV above the saturation voltage of MS, so the sink never leaves saturation during data (DR-1, R3-4). The pre-driver drives each of the four switches from its own gate net and times both the PMOS and the NMOS pair make-before-break, so no transition leaves the sink without a conducting NMOS switch. The current of MC1 and MC2 stays within -1.04 to +2.34% of its static value through every transition (ff_cold and ss_cold_high). On the hand-sized output stage of commit 9fef11e the same study gave -0.68 to +3.45% and a common mode of up to 103 mV peak to peak. Most of the current's movement comes from the series resistor xrz, which lets the amplifier move the MC gate at the data rate, where xcc no longer holds it. On that design, the study at ss_hot on a copy of the schematic with xrz shorted gave a current range of -0.42 to +2.08%, against -0.68 to +3.10% with it, and was not run again.
+The figures are from the schematic of commit 8021376. The common mode moves by at most 59 mV peak to peak (ff_cold), against the 150 mV of the vos_pp row. The lowest sink drain is 893 mV at ss_hot and 959 mV at ss_cold_high, the slow and cold crossing, at least 400 mV above the saturation voltage of MS, so the sink never leaves saturation during data (Design review findings, DR-1 and R3-4). The pre-driver drives each of the four switches from its own gate net and times both the PMOS and the NMOS pair make-before-break, so no transition leaves the sink without a conducting NMOS switch. The current of MC1 and MC2 stays within -1.04 to +2.34% of its static value through every transition (ff_cold and ss_cold_high). On the hand-sized output stage of commit 9fef11e the same study gave -0.68 to +3.45% and a common mode of up to 103 mV peak to peak. Most of the current's movement comes from the series resistor xrz, which lets the amplifier move the MC gate at the data rate, where xcc no longer holds it. On that design, the study at ss_hot on a copy of the schematic with xrz shorted gave a current range of -0.42 to +2.08%, against -0.68 to +3.10% with it, and was not run again.
 
 Each turn-on of a PMOS switch dumps about 0.3 pC of gate charge into the on level, which kicks it up by 86 to 108 mV. The flipped follower of the swing buffer pulls it back within about 1 ns and overshoots a little below its level. One bit after the edge, 4.5 to 7.8 mV is left, at most 9.0% of the kick (ss_hot), so the level is back within 10% of its kick inside one bit at every corner run.
 
@@ -272,7 +272,7 @@ The first buffer of commit 7d6a346 left 13.4 mV of a 76 mV kick (18%) at ss_hot.
 Switch levels
 -------------
 
-``python3 studies/levels.py CORNER`` runs an operating point of the schematic with DIN high and reads the on level of the PMOS switches, the voltage left across MC1 and MC2 (VDD minus ptop) and the VDSsat of MC1, the off switch's current, the sink's drain voltage and VDSsat, and how far the clamp's gate-source voltage stays below its threshold. The table comes from the schematic of the compensation with xrz of 16 um and xcc of 10 fingers, whose output stage is the one that ``make size`` sizes, at every locked corner and crossing.
+``python3 studies/levels.py CORNER`` runs an operating point of the schematic with DIN high and reads the on level of the PMOS switches, the voltage left across MC1 and MC2 (VDD minus ptop) and the VDSsat of MC1, the off switch's current, the sink's drain voltage and VDSsat, and how far the clamp's gate-source voltage stays below its threshold. The table comes from the schematic of commit 8021376, at every locked corner and crossing.
 
 .. list-table::
    :header-rows: 1
@@ -404,16 +404,16 @@ Switch levels
      - 844, 556
      - 790
 
-MC1 keeps at least 142 mV above its VDSsat, at sf_hot_low_3v0 (733 against 591 mV), and 149 mV at ss_hot_low_3v0 (748 against 599 mV), so the sizing's 100 mV margin at the headroom corner holds on the schematic (R5-1). The least voltage across MC1 and MC2 is 727 mV, at sf_cold_3v0. The sink keeps at least 239 mV above its VDSsat (ss_hot_low_3v0). The off switch, with its gate at VDD, carries far less than 1 uA at every corner. Note that the figure is the model's channel current alone, without the junction leakage of its drain. The clamp's gate-source voltage stays at least 790 mV below its threshold (sf_hot_low_3v0), so the clamp stays off in operation.
+MC1 keeps at least 142 mV above its VDSsat, at sf_hot_low_3v0 (733 against 591 mV), and 149 mV at ss_hot_low_3v0 (748 against 599 mV), so the sizing's 100 mV margin at the headroom corner holds on the schematic (Design review findings, R5-1). The least voltage across MC1 and MC2 is 727 mV, at sf_cold_3v0. The sink keeps at least 239 mV above its VDSsat (ss_hot_low_3v0). The off switch, with its gate at VDD, carries far less than 1 uA at every corner. Note that the figure is the model's channel current alone, without the junction leakage of its drain. The clamp's gate-source voltage stays at least 790 mV below its threshold (sf_hot_low_3v0), so the clamp stays off in operation.
 
 Common-mode loop
 ----------------
 
 The common-mode amplifier compares the sensed common mode with VREF on an NMOS pair (xma1, xma2) whose two tails (xmct1, xmct2) copy the reference current through xmcb and the diode xmcd, about 2 uA each at tt. Ten units of res_high_po between the sources of the pair, about 290 kohm, degenerate it, so its transconductance is 4.5 uS at tt (an AC analysis of the amplifier alone on the schematic of commit 9fef11e). The loop gain is thus set by the resistor and not by the tail current, and the tails can be large enough to slew the MC gate quickly. The compensation xcc on the MC gate has xrz in series, whose zero near crossover adds phase, and the clamp xmcl keeps the gate within 0.8 to 1 V of its level after a start with the outputs low. With the former amplifier, whose tail of 0.4 to 1.6 uA came from a resistor to VDD, a start from VDD took up to 12 us at the slow and cold crossings, and the phase margin was 50.5 to 57.3 degrees at four locked corners and five crossings (the signoff run of commit 3f5eb47 and the crossings study of commit 666aeca, on the extracted netlist).
 
-The cmfb bench injects a 10 uA step into each output and records the common mode and the injected current. Its post script divides their Fourier transforms to get the closed-loop common-mode impedance, takes the loop's integrator gain K from it, and rebuilds the loop gain, from which it reads the unity-gain frequency and the phase margin (DR-9). K is the top of the plateau that -w Im(1/Z) forms below crossover, between the slow end of the record and the output pole. The plateau must stay within 1% of K over at least a factor of sqrt(10) in frequency, and its width is printed as ``k_width``, so the band moves with the loop and a slow corner is read like a fast one (R5-1). ``python3 studies/loop_ac.py --corner CORNER`` breaks the loop at the gate of xma1 on the schematic and runs an AC analysis. It also forms the closed-loop impedance Z_open / (1 + L) from that analysis and passes it to the bench's post script, and prints what the bench should read beside the broken loop's figures.
+The cmfb bench injects a 10 uA step into each output and records the common mode and the injected current. Its post script divides their Fourier transforms to get the closed-loop common-mode impedance, takes the loop's integrator gain K from it, and rebuilds the loop gain, from which it reads the unity-gain frequency and the phase margin (Design review findings, DR-9). K is the top of the plateau that -w Im(1/Z) forms below crossover, between the slow end of the record and the output pole. The plateau must stay within 1% of K over at least a factor of sqrt(10) in frequency, and its width is printed as ``k_width``, so the band moves with the loop and a slow corner is read like a fast one (Design review findings, R5-1). ``python3 studies/loop_ac.py --corner CORNER`` breaks the loop at the gate of xma1 on the schematic and runs an AC analysis. It also forms the closed-loop impedance Z_open / (1 + L) from that analysis and passes it to the bench's post script, and prints what the bench should read beside the broken loop's figures.
 
-The series zero gives the loop admittance a proportional part, which the bench counts in the output admittance. Its loop gain then crosses over below the broken loop's while the closed-loop impedance is the same. ``tests/test_loop_ac.py`` runs both at tt and ff_cold. It holds the bench to the study's reading of Z_open / (1 + L) within 1 degree and 5%, the broken loop's margin within 5 degrees of the bench's, and the broken loop's margin no more than 1 degree below the bench's (R5-2). The table comes from the schematic of the compensation with xrz of 16 um and xcc of 10 fingers, the bench run with ``signoff sim studies/crossings.toml dc cmfb --schematic --samples 0`` and the study with ``python3 studies/loop_ac.py --corner CORNER``. Both states gave the same figures.
+The series zero gives the loop admittance a proportional part, which the bench counts in the output admittance. Its loop gain then crosses over below the broken loop's while the closed-loop impedance is the same. ``tests/test_loop_ac.py`` runs both at tt and ff_cold. It holds the bench to the study's reading of Z_open / (1 + L) within 1 degree and 5%, the broken loop's margin within 5 degrees of the bench's, and the broken loop's margin no more than 1 degree below the bench's (Design review findings, R5-2). The table comes from the schematic of commit 8021376, the bench run with ``signoff sim studies/crossings.toml dc cmfb --schematic --samples 0`` and the study with ``python3 studies/loop_ac.py --corner CORNER``. Both states gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -548,7 +548,7 @@ A first bench that read the damping from the ratio of two extrema of the respons
 Power-up
 --------
 
-``python3 studies/powerup.py CORNER`` starts the schematic with every node at 0 V and ramps VDD, with DIN tied to it, to the corner's supply. In the case fast the ramp takes 1 us and VREF rises with it, in slow it takes 100 us, and in vref_late VREF rises 5 us after a 1 us ramp of VDD. settle counts from the end of the last ramp until VOD and VOS stay within 1 mV of their levels at the end of the run, 10 us later, by the dc post script's rule. The runs are on the schematic of the compensation with xrz of 16 um and xcc of 10 fingers.
+``python3 studies/powerup.py CORNER`` starts the schematic with every node at 0 V and ramps VDD, with DIN tied to it, to the corner's supply. In the case fast the ramp takes 1 us and VREF rises with it, in slow it takes 100 us, and in vref_late VREF rises 5 us after a 1 us ramp of VDD. settle counts from the end of the last ramp until VOD and VOS stay within 1 mV of their levels at the end of the run, 10 us later, by the dc post script's rule. The runs are on the schematic of commit 8021376.
 
 .. list-table::
    :header-rows: 1
@@ -594,7 +594,7 @@ Power-up
      - 1246.38
      - 2.44, 0.22, 2.32
 
-At each corner the three cases reach the same levels, and these lie within 0.01 mV of the dc bench's on the schematic at the same corner (``signoff sim studies/crossings.toml dc cmfb --schematic --samples 0``), so a power-up, with VREF early or late, finds no second operating point (R4-3). The latest settles, 4.63 us after the ramp, are at fs_cold_high_3v0, and the headroom corner settles within 2.81 us. The levels are the schematic's, which lie about 0.9% above the extracted netlist's in VOD at tt.
+At each corner the three cases reach the same levels, and these lie within 0.01 mV of the dc bench's on the schematic at the same corner (``signoff sim studies/crossings.toml dc cmfb --schematic --samples 0``), so a power-up, with VREF early or late, finds no second operating point (Design review findings, R4-3). The latest settles, 4.63 us after the ramp, are at fs_cold_high_3v0, and the headroom corner settles within 2.81 us. The levels are the schematic's, which lie about 0.9% above the extracted netlist's in VOD at tt.
 
 Joined current-source drains
 ----------------------------
@@ -614,4 +614,4 @@ Joined current-source drains
      - 2.60 to 3.61
      - 440.2
 
-With split drains the source behind an open switch has nowhere to send its current, so its drain rises toward VDD and the source stops. When its switch closes, the drain charge goes into the output and the source takes time to come back, so the total swings by 1.01 mA and the common mode by 440 mV. With the drains joined and both switches conducting through the overlap, the total stays within 1.3% of 3.27 mA, and the common mode moves 39 mV (R2-1). The figures are from the schematic of the compensation with xrz of 16 um and xcc of 10 fingers, whose output stage is the one that ``make size`` sizes. On the schematic of commit 06aad79 the joined drains gave 3.17 to 3.22 mA and 67.4 mV, and the split drains 2.53 to 3.47 mA and 365.7 mV. Before the make-before-break pre-driver, the plain one of commit 3289114 emptied the sources in the gap between its switches (0.09 to 3.94 mA, 139 mV).
+With split drains the source behind an open switch has nowhere to send its current, so its drain rises toward VDD and the source stops. When its switch closes, the drain charge goes into the output and the source takes time to come back, so the total swings by 1.01 mA and the common mode by 440 mV. With the drains joined and both switches conducting through the overlap, the total stays within 1.3% of 3.27 mA, and the common mode moves 39 mV (Design review findings, R2-1). The figures are from the schematic of commit 8021376. On the schematic of commit 06aad79 the joined drains gave 3.17 to 3.22 mA and 67.4 mV, and the split drains 2.53 to 3.47 mA and 365.7 mV. Before the make-before-break pre-driver, the plain one of commit 3289114 emptied the sources in the gap between its switches (0.09 to 3.94 mA, 139 mV).

@@ -51,31 +51,31 @@ The sign-off is `signoff run signoff/lvds_tx.toml`. Its last line is the verdict
 
 ## Figures
 
-The figures below come from the `signoff run` of the CI run of commit 7eb690b (CI), on the RC-extracted netlist of the output stage that `make size` sizes. Each bench runs in both states, and the dc bench from both starts. The states and starts agree within 0.06 mV, 0.2 ps, 0.03 degrees and 0.4% of the unity-gain frequency, so each figure is given once: the lower vod and vos, the lower phase margin and unity-gain frequency, the higher ugf_ratio and the slower edge. The dc figures are in mV and settle in ns. The crossings ran on the same commit outside CI (Studies, Crossings).
+The figures below come from the `signoff run` of the CI run of commit 8021376 (CI), on the RC-extracted netlist of the output stage that `make size` sizes. Each bench runs in both states, and the dc bench from both starts. The states and starts agree within 0.06 mV, 0.2 ps, 0.03 degrees and 0.4% of the unity-gain frequency, so each figure is given once: the lower vod and vos, the lower phase margin and unity-gain frequency, the higher ugf_ratio and the slower edge. The dc figures are in mV and settle in ns. The crossings ran on the design of the same commit outside CI (Studies, Crossings).
 
 | Corner | vod | vos | delta_vod | delta_vos | start_spread | vref_error | settle | polarity_errors |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 320.73 | 1248.16 | -0.04 | 0.030 | 0 | 0.46 | 2049 | 0 |
-| ss_hot | 267.31 | 1247.56 | -0.05 | 0.015 | 0 | 0.90 | 2430 | 0 |
-| ff_cold | 384.10 | 1248.75 | -0.06 | 0.040 | 0 | 0.16 | 1756 | 0 |
-| sf | 321.09 | 1247.86 | -0.04 | 0.030 | 0 | 0.42 | 2090 | 0 |
-| fs | 320.36 | 1248.47 | -0.04 | 0.030 | 0 | 0.51 | 2051 | 0 |
+| tt | 320.73 | 1248.17 | -0.04 | 0.030 | 0 | 0.46 | 2362 | 0 |
+| ss_hot | 267.31 | 1247.56 | -0.05 | 0.015 | 0 | 0.90 | 2744 | 0 |
+| ff_cold | 384.10 | 1248.75 | -0.06 | 0.040 | 0 | 0.16 | 2027 | 0 |
+| sf | 321.09 | 1247.86 | -0.04 | 0.030 | 0 | 0.42 | 2376 | 0 |
+| fs | 320.36 | 1248.47 | -0.04 | 0.030 | 0 | 0.51 | 2326 | 0 |
 
-VOD lies at 320.7 mV at tt, which leaves 5.3 mV inside the project's own row `vod_centre` (262 to 388 mV) at ss_hot and 3.9 mV at ff_cold. settle is the latest time, over both starts and both states, after which VOD and VOS stay within 1 mV of their settled levels, against 5000 ns in the row `settle`. In the 40 mismatch samples at tt, vod lies between 316.42 and 325.77 mV and vos between 1230.7 and 1267.4 mV. The mean minus and plus three sigma of delta_vos are -2.26 and 2.33 mV, and those of delta_vod -0.069 and -0.020 mV.
+VOD lies at 320.7 mV at tt, which leaves 5.3 mV inside the project's own row `vod_centre` (262 to 388 mV) at ss_hot and 3.9 mV at ff_cold. settle is the latest time, over both starts and both states, after which VOD and VOS stay within 1 mV of their settled levels, against 5000 ns in the row `settle`. In the 40 mismatch samples at tt, vod lies between 316.36 and 324.99 mV and vos between 1223.9 and 1269.5 mV. The mean minus and plus three sigma of delta_vos are -2.05 and 2.33 mV, and those of delta_vod -0.064 and -0.024 mV.
 
-The cmfb bench reads the common-mode loop from a 10 uA step into each output, and the edges bench the 20 to 80% edges of a 1010 pattern at 100 Mb/s into 100 ohm and 2 pF a side. `phase_margin`, `rise` and `fall` are stretch rows, and the project's own row `cmfb_phase_margin` holds the phase margin at 60 degrees or more. `ugf_ratio` is the loop's unity-gain frequency over the output pole, to be below 0.5 (DR-11).
+The cmfb bench reads the common-mode loop from a 10 uA step into each output, and the edges bench the 20 to 80% edges of a 1010 pattern at 100 Mb/s into 100 ohm and 2 pF a side. `phase_margin`, `rise` and `fall` are stretch rows. The project's own rows hold the phase margin at 60 degrees or more (`cmfb_phase_margin`) and `ugf_ratio`, the loop's unity-gain frequency over the output pole, at 0.5 or less (`cmfb_ugf_ratio`, Design review findings, DR-11).
 
 | Corner | phase_margin (degrees) | ugf (MHz) | ugf_ratio | rise (ps) | fall (ps) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 64.71 | 2.615 | 0.473 | 251.0 | 260.2 |
-| ss_hot | 65.99 | 2.099 | 0.445 | 283.9 | 281.8 |
-| ff_cold | 64.88 | 3.080 | 0.469 | 234.3 | 249.6 |
-| sf | 62.88 | 2.608 | 0.512 | 255.6 | 277.9 |
-| fs | 67.01 | 2.606 | 0.424 | 246.7 | 244.0 |
+| tt | 68.78 | 2.071 | 0.388 | 250.7 | 260.0 |
+| ss_hot | 69.87 | 1.661 | 0.367 | 283.7 | 281.7 |
+| ff_cold | 68.88 | 2.442 | 0.386 | 233.9 | 249.4 |
+| sf | 67.46 | 2.075 | 0.415 | 255.4 | 277.7 |
+| fs | 70.43 | 2.054 | 0.355 | 246.4 | 243.8 |
 
-The edges meet the 400 ps stretch rows and the loop meets 60 degrees at every corner. With the hand-sized output stage of commit e13cc41 the margin was 70.5 to 73.6 degrees and ugf_ratio 0.30 to 0.35. The tool's sink, at L = 4 um, has more output resistance than the hand sink at 6 um, which raises the loop gain and lowers the output pole, so ugf_ratio now passes 0.5 at sf (`bolvod:review:DR-11`). The layout's bounding box is 47947 um2, against the 30000 um2 stretch row (`bolvod:layout:area`).
+The edges meet the 400 ps stretch rows and the loop meets both own rows at every corner. With the compensation of commit 7eb690b (xrz of 12 um, xcc of 8 fingers), the margin was 62.9 to 67.0 degrees and ugf_ratio reached 0.51 at sf. The series resistor xrz of the compensation is now 16 um long and xcc has 10 fingers, which raised the margin by 3.4 to 4.6 degrees and lowered ugf_ratio by 0.07 to 0.10 (Design review findings, DR-11). The layout's bounding box is 47947 um2, against the 30000 um2 stretch row (`bolvod:layout:area`).
 
-The trust check of the same CI run (`make trust`) compares the tool's tt predictions of the nine sized devices with the operating point of the committed schematic. The worst differences are +0.08% in ID (xms), +0.34% in gm (xmn1) and -0.10% in VDSsat (xmn1), against the 10% bound. The predicted sigma of I_OUT / I_OUT, 0.629%, gives 2.015 mV of VOD, and the 40 mismatch samples of the dc bench gave 2.159 mV, a ratio of 0.933 against the bounds 1/1.5 and 1.5.
+The trust check of the same CI run (`make trust`) compares the tool's tt predictions of the nine sized devices with the operating point of the committed schematic. The worst differences are +0.08% in ID (xms), +0.34% in gm (xmn1) and -0.10% in VDSsat (xmn1), against the 10% bound. The predicted sigma of I_OUT / I_OUT, 0.629%, gives 2.013 mV of VOD, and the 40 mismatch samples of the dc bench gave 2.024 mV, a ratio of 0.995 against the bounds 1/1.5 and 1.5.
 
 ## Layout
 
@@ -83,27 +83,27 @@ The trust check of the same CI run (`make trust`) compares the tool's tt predict
 
 ## CI
 
-`.ci/run` was timed on a clean clone of commit 7eb690b, pinned to two cores with `taskset -c 0,1` and with an empty HOME. For its first 20 minutes `signoff sim` runs of the crossings study in another folder used the machine's other six cores, which were nearly idle after that. The whole run took 1653 s. `signoff run` runs the benches in parallel, so the bench rows overlap. Each bench's time runs from its first deck to its last log.
+`.ci/run` was timed on a clean clone of commit 8021376, pinned to two cores with `taskset -c 0,1` and with an empty HOME. For its first 20 minutes `signoff sim` runs of the mismatch study in another folder used five of the machine's other six cores. The whole run took 1662 s. `signoff run` runs the benches in parallel, so the bench rows overlap. Each bench's time runs from its first deck to its last log.
 
 | Step | Time |
 | --- | --- |
-| Install (the packages were already on the machine) | 21 s |
-| gm/ID tables, 2 devices at 7 corners (14 tables), the resistor table and the Pelgrom fits | 98 s |
-| Sizing (3.2 s of it the sizing itself) | 4 s |
-| Netlist, which sizes again | 4 s |
-| Layout | 7 s |
-| Tests | 73 s |
-| `signoff run`: DRC, LVS and extraction | 13, 7 and 26 s |
-| `signoff run`: dc at 5 corners and 40 mismatch samples | about 353 s |
-| `signoff run`: edges at 5 corners | about 199 s |
-| `signoff run`: cmfb at 5 corners | about 156 s |
-| `signoff run`: all benches together | 663 s |
-| `signoff run`: the eight planted faults | 778 s |
+| Install (the packages were already on the machine) | 19 s |
+| gm/ID tables, 2 devices at 7 corners (14 tables), the resistor table and the Pelgrom fits | 94 s |
+| Sizing (3.4 s of it the sizing itself) | 4 s |
+| Netlist, which sizes again | 5 s |
+| Layout | 6 s |
+| Tests | 76 s |
+| `signoff run`: DRC, LVS and extraction | 13, 6 and 25 s |
+| `signoff run`: dc at 5 corners and 40 mismatch samples | about 351 s |
+| `signoff run`: edges at 5 corners | about 223 s |
+| `signoff run`: cmfb at 5 corners | about 169 s |
+| `signoff run`: all benches together | 692 s |
+| `signoff run`: the eight planted faults | 760 s |
 | Trust check | 5 s |
 
-A dc run of the extracted netlist took 11 to 31 s in that run. The faults run in parallel, and sense_short, which samples mismatch 40 times, sets their time (658 s). The three faults of the rebuilt checks take 2 to 6 s each.
+A dc run of the extracted netlist took 12 to 31 s in that run. The faults run in parallel, and sense_short, which samples mismatch 40 times, sets their time (about 633 s). The three faults of the rebuilt checks take 2 to 6 s each.
 
-Every bench deck and study runs ngspice on one thread. `signoff run` and the crossings study add the KLU solver through the `[spice]` options of their configurations, which halved the time of a transient on the extracted netlist, and the table sweeps and the levels, transitions and power-up studies set it in their decks. The tests, the trust check and the other studies run the schematic with ngspice's default solver. The dc bench integrates with gear at steps of at most 200 ns, the edges bench steps at most 25 ps and the cmfb bench 2 ns. Against the trapezoidal rule at 50 ns, 10 ps and 1 ns on the extracted netlist, these moved the settled levels by at most 0.05 mV at the locked corners, the edges at tt by at most 0.4 ps and the phase margin at tt by 0.02 degrees (single runs outside CI). With the former common-mode amplifier, the trapezoidal rule at 200 ns left the start from VDD 1.35 mV off at 10 us at sf, 3.0 V, -40 C, and gear 0.07 mV. The dc and edges benches give Newton's method a starting guess of the operating point (`benches/nodeset.inc`). Without it ngspice needs some 450 iterations of gmin stepping for each operating point of the extracted netlist. At tt one dc run of the former design then took 24 s on one core, against 71 s before these changes. At the other corners the guess misses and gmin stepping still runs.
+Every bench deck and study runs ngspice on one thread. `signoff run` and the crossings study add the KLU solver through the `[spice]` options of their configurations, which halved the time of a transient on the extracted netlist, and the table sweeps and the levels, transitions and power-up studies set it in their decks. The tests, the trust check and the other studies run the schematic with ngspice's default solver. The decks that the tool, the tests and the studies write carry ngspice's iteration limits (itl1, itl2 and itl4), each transient of the tests and studies has a limit of time points (`stop after`), and the transient operating point is off, so a run that cannot converge stops by count. A clock stays only as a backstop, which fails with the deck's name. The dc bench integrates with gear at steps of at most 200 ns, the edges bench steps at most 25 ps and the cmfb bench 2 ns. Against the trapezoidal rule at 50 ns, 10 ps and 1 ns on the extracted netlist, these moved the settled levels by at most 0.05 mV at the locked corners, the edges at tt by at most 0.4 ps and the phase margin at tt by 0.02 degrees (single runs outside CI). With the former common-mode amplifier, the trapezoidal rule at 200 ns left the start from VDD 1.35 mV off at 10 us at sf, 3.0 V, -40 C, and gear 0.07 mV. The dc and edges benches give Newton's method a starting guess of the operating point (`benches/nodeset.inc`). Without it ngspice needs some 450 iterations of gmin stepping for each operating point of the extracted netlist. At tt one dc run of the former design then took 24 s on one core, against 71 s before these changes. At the other corners the guess misses and gmin stepping still runs.
 
 ## Open items
 
