@@ -88,3 +88,21 @@ def load_module(name, path):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def run_at_head(bench, workdir):
+    """Runs a bench at tt on the schematic of HEAD, whatever the work tree holds.
+
+    Returns the short hash of HEAD and the ngspice output.
+    """
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout
+
+    workdir = pathlib.Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    netlist = workdir / "lvds_tx.spice"
+    netlist.write_text(git("show", f"HEAD:{NETLIST.relative_to(ROOT)}"))
+    commit = git("rev-parse", "--short", "HEAD").strip()
+    return commit, run_bench(ROOT / "benches" / bench, "tt", workdir, netlist=netlist)
+
