@@ -38,8 +38,10 @@ TEMPLATE := templates/lvds_tx.spice.j2
 size: | $(VPY) $(TABLES)
 	$(VPY) -m bolvod size --spec $(SPEC) --hand design/lvds_tx/sizes.json --out build/design
 
+# the eye diagram is drawn from the eye400 run at tt of the last signoff run, or of signoff sim
 plot: tables
 	$(VPY) -m bolvod plot --out build/plots
+	$(VPY) -m bolvod.eye --out build/plots
 
 netlist: $(if $(filter $(SIZED),$(SIZES)),size) | $(VPY)
 	$(VPY) -m bolvod netlist --sizes $(SIZES) --template $(TEMPLATE) --out build/design
@@ -65,6 +67,22 @@ trust: | $(VPY)
 
 test: $(VPY) $(TABLES)
 	$(VPY) -m pytest -q tests
+
+# the Verilog copy of the PRBS7 source of benches/prbs7.inc; the line is kept only if it is
+# exactly 127 bits
+RTL := build/rtl
+
+.PHONY: rtl
+rtl:
+	@command -v iverilog > /dev/null || { echo "missing tool: iverilog"; exit 1; }
+	@command -v vvp > /dev/null || { echo "missing tool: vvp"; exit 1; }
+	mkdir -p $(RTL)
+	rm -f $(RTL)/prbs7_bits.txt
+	iverilog -g2012 -Wall -o $(RTL)/prbs7_tb.vvp rtl/prbs7.v rtl/prbs7_tb.v
+	vvp -n $(RTL)/prbs7_tb.vvp > $(RTL)/prbs7_run.txt
+	@test "$$(wc -l < $(RTL)/prbs7_run.txt)" -eq 1 && grep -Eqx '[01]{127}' $(RTL)/prbs7_run.txt \
+	    || { echo "vvp did not print one line of 127 bits:"; head -c 2000 $(RTL)/prbs7_run.txt; exit 1; }
+	mv $(RTL)/prbs7_run.txt $(RTL)/prbs7_bits.txt
 
 clean:
 	rm -rf build

@@ -16,7 +16,7 @@ Two readings of the plan and the specification, made before any design work, fou
      - high
      - Switching the gates of the PMOS current sources loses about 1 pC from the 4.6 pF output common mode at every transition, so the common mode swings far beyond vos_pp and the sink leaves saturation at ss_hot.
      - The MC gates are static and driven only by the common-mode loop. The data is carried by the PMOS switches MP1 and MP2 below them.
-     - ``studies/transitions.py`` at tt, ss_hot, ss_cold_high and ff_cold on the schematic, 2 us of PRBS7 at 400 Mb/s (Studies, Data at 400 Mb/s), and the edges bench in ``signoff run``. The eye400 bench with its vos_pp and sink_vds_min rows waits for the PRBS7 source. Pending row ``bolvod:review:DR-1``.
+     - The eye400 bench in ``signoff run`` prints ``vos_pp`` (the stretch row vos_pp) and ``sink_vds_min`` at every locked corner on the extracted netlist, and the project's own row ``sink_vds_min`` holds the sink's drain at least 100 mV above the VDSsat of MS that ``make size`` predicts at the headroom corner (Eye benches). The fault predriver_overlap_lost, which drives each NMOS switch from the gate net of the PMOS switch of its leg, must fail that row. ``studies/transitions.py`` runs 2 us of PRBS7 at 400 Mb/s on the schematic at tt, ss_hot, ss_cold_high and ff_cold (Studies, Data at 400 Mb/s).
    * - DR-2
      - high
      - A CI run with every bench on the RC netlist takes about 135 minutes on two cores, and ngspice uses two threads a run by default.

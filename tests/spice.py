@@ -46,9 +46,21 @@ def kit_spinit(workdir):
     pathlib.Path(workdir, ".spiceinit").write_text(kit.spinit() + kit.NO_TRANSIENT_OP)
 
 
+def expand(lines):
+    """Deck lines with the project's includes written out, so that their tran lines get a point limit."""
+    expanded = []
+    for line in lines:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
+            expanded += expand((ROOT / words[1].removeprefix("$ROOT/")).read_text().splitlines())
+        else:
+            expanded.append(line)
+    return expanded
+
+
 def run_bench(bench, corner, workdir, netlist=NETLIST, points=BENCH_POINTS, backstop=600):
     """Runs a bench deck on the schematic with plain ngspice and returns its output."""
-    deck_lines = pathlib.Path(bench).read_text().splitlines()
+    deck_lines = expand(pathlib.Path(bench).read_text().splitlines())
     deck = [
         deck_lines[0],
         f".lib {kit_library()} {corner}",

@@ -12,7 +12,7 @@ PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 def test_every_fault_has_a_patch():
     assert {patch.stem for patch in PATCHES} == {
         "cmfb_swap", "sink_l_half", "sense_short", "rref_long", "bridge_gates_swapped",
-        "netlist_edited", "sizes_not_adopted", "sizes_hand_edited"}
+        "netlist_edited", "sizes_not_adopted", "sizes_hand_edited", "predriver_overlap_lost"}
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)

@@ -177,12 +177,16 @@ def test_a_truncated_raw_file_fails(small_sweep, tmp_path):
         rawfile.read(cut)
 
 
+# the plot name and flags that ngspice always writes, without which spicelib stops first
+DC = b"Plotname: DC transfer characteristic\nFlags: real\n"
+
+
 @pytest.mark.parametrize("text, message", [
     (b"", "holds no plot"),
     (b"Title: x\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\n", "without binary data"),
     (b"Title: x\nNo. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\nBinary:\n" + bytes(8), "without the counts"),
-    (b"Title: x\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\nBinary:\n" + bytes(16), "2 variables announced, 1 listed"),
-    (b"Title: x\ngarbage line\nBinary:\n", "garbled header line"),
+    (b"Title: x\n" + DC + b"No. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\nBinary:\n" + bytes(16), "2 variables announced, 1 listed"),
+    (b"Title: x\ngarbage line\n" + DC + b"No. Variables: 1\nNo. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\nBinary:\n" + bytes(8), "garbled header line"),
 ])
 def test_a_garbled_raw_file_fails(tmp_path, text, message):
     path = tmp_path / "bad.raw"
