@@ -29,7 +29,7 @@ xcheck outp outn sclk start window e0 e1 e2 e3 e4 e5 e6 e7 c0 c1 c2 c3 c4 c5 c6 
 
 .control
 set num_threads=1
-* with any XSPICE device ngspice tightens trtol from 7 to 1, which triples the time points
+* ngspice lowers trtol from 7 to 1 wherever an XSPICE device is present; the other benches keep 7
 set xtrtol=7
 save v(outp) v(outn) v(din) v(xdut.nbot) i(vdd) v(e0) v(e1) v(e2) v(e3) v(e4) v(e5) v(e6) v(e7)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)

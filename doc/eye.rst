@@ -88,6 +88,59 @@ The eye is folded at the bit period. Each measured bit k is sampled at (k - 1/2)
 
 For eye_width every zero crossing of OUTP - OUTN inside the output span is taken, and its phase is its distance from the nearest nominal crossing, in [-bit/2, bit/2). eye_width is one bit less the difference between the latest and the earliest phase. With no crossing, or with eye_height of 0 or less, the eye is closed and eye_width is 0.
 
+Lead-in and time step
+---------------------
+
+The lead-in of 8 bits and the time step of at most 100 ps were chosen from single runs of eye400 on the extracted netlist at tt of the design of commit 61905d6, each with one parameter changed (``signoff sim signoff/lvds_tx.toml eye400 --corner tt``). These runs came before the sample clock was held until a quarter bit before latency, which changes no analog node. Against a full PRBS7 period of lead-in (127 bits) and against a step of at most 10 ps, the figures moved as below. The short lead-in reads vos_pp and sink_vds_min on the pessimistic side, and the longer step reads vos_pp 5% low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time points
+     - idd (mA)
+     - eye_height (mV)
+     - eye_width (ps)
+     - vos_pp (mV)
+     - sink_vds_min (mV)
+   * - lead 8, step 100 ps (the benches)
+     - 4062
+     - 4.4687
+     - 641.47
+     - 2454.2
+     - 57.75
+     - 905.53
+   * - lead 127, step 100 ps
+     - 7635
+     - 4.4666
+     - 641.06
+     - 2451.2
+     - 51.57
+     - 911.37
+   * - lead 8, step 50 ps
+     - 7115
+     - 4.4622
+     - 641.43
+     - 2453.6
+     - 60.63
+     - 905.12
+   * - lead 8, step 10 ps
+     - 34337
+     - 4.4599
+     - 641.43
+     - 2451.5
+     - 60.87
+     - 905.35
+
+One run at 100 ps took about 115 s of one core and one at 50 ps about 170 s, so the longer step saves about a third of the benches' time in CI.
+
+The checker's comparator is an adc_bridge on OUTP - OUTN, which sees a zero crossing only at a time point of the transient, up to one step late. It samples half a bit after the nominal crossing, so this matters only where the crossing moves by more than half a bit less one step.
+
+Checks
+------
+
+``tests/test_eye_post.py`` runs the eye400 deck, checker and post script on an ideal stand-in of ``lvds_tx``, whose outputs follow DIN through a matched lossless line. The plain stand-in gives 0 errors in 127 compared bits. With OUTP and OUTN swapped it gives 127, with the outputs stuck high 63 and stuck low 64, with one measured bit inverted 1, and with the deck's latency a whole bit late 40 or more. A stand-in one bit slower than the deck's latency, which is the deck's latency a bit early, gives 64, one for each change of level in the period. The same file reads eyes of known height and width, written by small ngspice decks, back within 0.5 mV and 2 ps, and holds every refusal below with a case just past it. ``tests/test_eye_hand.py`` compares eye_height, idd and eye_width at tt on the schematic with hand calculations, and vos_pp and sink_vds_min with the data study (README, Figures). ``tests/test_rtl.py`` holds the first 127 bits of the XSPICE source, read from an ngspice raw file, bit by bit against the Icarus Verilog run of ``rtl/prbs7.v`` and a Python model of the register.
+
 Refusals
 --------
 

@@ -1,7 +1,7 @@
 Studies
 =======
 
-These runs are made outside CI. Each names the command that made it and the design it ran on. The crossings, switch levels, data, power-up, joined-drain and common-mode loop studies ran on the design of commit 8021376, whose output stage is sized by ``make size`` and whose compensation has xrz of 16 um and xcc of 10 fingers. The mismatch at the extreme crossings ran on commit 9fef11e, with the hand-sized output stage, and was not run again.
+These runs are made outside CI. Each names the command that made it and the design it ran on. The crossings, switch levels, data, power-up, joined-drain and common-mode loop studies ran on the design of commit 8021376, whose output stage is sized by ``make size`` and whose compensation has xrz of 16 um and xcc of 10 fingers. The mismatch at the extreme crossings ran on commit 9fef11e, with the hand-sized output stage, and was not run again. The eye benches at the crossings ran on commit 61905d6, whose design is that of commit 8021376.
 
 Crossings
 ---------
@@ -268,6 +268,181 @@ The figures are from the schematic of commit 8021376. The common mode moves by a
 Each turn-on of a PMOS switch dumps about 0.3 pC of gate charge into the on level, which kicks it up by 86 to 108 mV. The flipped follower of the swing buffer pulls it back within about 1 ns and overshoots a little below its level. One bit after the edge, 4.5 to 7.8 mV is left, at most 9.0% of the kick (ss_hot), so the level is back within 10% of its kick inside one bit at every corner run.
 
 The first buffer of commit 7d6a346 left 13.4 mV of a 76 mV kick (18%) at ss_hot. Three changes brought it within 10%. The gate capacitor of the follower (xcv) is twice as large, which about halves the share of each kick that couples through the follower's gate-source capacitance onto its gate. The amplifier's tail (xmbt) carries about a quarter of its former current, 9.1 uA at tt from one 5 um finger of 1.5 um length (commit 06aad79; commit 3fda1e0 had a 2.5 um finger, narrower than the project's finger rule allows), so the amplifier integrates less of each short kick and holds the follower's gate steadier. The follower transistor (xmf1) and its bias source (xmfb) are larger, so the follower pulls back harder and its overshoot climbs back faster. The cost is 45 uA more static current at tt (3.689 mA in all at tt) and a slower amplifier, which leaves a slow offset of 2 to 3 mV on the on level during a long run of equal bits.
+
+Data at the crossings
+---------------------
+
+The eye benches ran at the locked corners and every crossing of ``studies/crossings.toml`` on the RC-extracted netlist of commit 61905d6, with ``signoff sim studies/crossings.toml eye400 eye600 -j 6 --samples 0``. bit_errors is 0 at 400 and 600 Mb/s everywhere, and neither the checker nor the post script refused a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - idd (mA)
+     - eye_height (mV)
+     - eye_width (ps)
+     - vos_pp (mV)
+     - sink_vds_min (mV)
+     - idd at 600 Mb/s (mA)
+     - eye_height at 600 Mb/s (mV)
+     - eye_width at 600 Mb/s (ps)
+   * - tt
+     - 4.4684
+     - 641.47
+     - 2454.2
+     - 57.75
+     - 905.53
+     - 4.8242
+     - 641.14
+     - 1607.6
+   * - ss_hot
+     - 3.7633
+     - 533.88
+     - 2412.2
+     - 27.66
+     - 878.06
+     - 4.0769
+     - 531.78
+     - 1533.5
+   * - ff_cold
+     - 5.3083
+     - 768.51
+     - 2479
+     - 92.68
+     - 887.88
+     - 5.7076
+     - 768.59
+     - 1645.1
+   * - sf
+     - 4.4712
+     - 642.2
+     - 2463.9
+     - 68.93
+     - 906.5
+     - 4.8263
+     - 641.93
+     - 1619.3
+   * - fs
+     - 4.4622
+     - 640.69
+     - 2441.7
+     - 50.48
+     - 899.71
+     - 4.817
+     - 640.19
+     - 1593.1
+   * - ss_cold_high
+     - 4.0044
+     - 581.04
+     - 2439.4
+     - 44.26
+     - 937.49
+     - 4.3045
+     - 580.78
+     - 1577.5
+   * - ff_hot_low_3v0
+     - 4.7924
+     - 698.89
+     - 2439.2
+     - 34.31
+     - 814.07
+     - 5.1302
+     - 697.7
+     - 1577.7
+   * - ff_hot_high_3v0
+     - 3.7847
+     - 531.66
+     - 2439.4
+     - 38.24
+     - 904.17
+     - 4.1182
+     - 530.69
+     - 1579.6
+   * - ss_cold_low_3v6
+     - 5.2939
+     - 772.22
+     - 2463.3
+     - 79.39
+     - 881.63
+     - 5.6754
+     - 772.12
+     - 1629.4
+   * - fs_cold_high_3v0
+     - 4.0022
+     - 580.44
+     - 2424.5
+     - 46.72
+     - 933.4
+     - 4.3094
+     - 579.86
+     - 1584.3
+   * - fs_hot_high_3v0
+     - 3.7695
+     - 531.91
+     - 2416.7
+     - 33.19
+     - 873.35
+     - 4.0937
+     - 530.35
+     - 1540.5
+   * - sf_cold_low_3v6
+     - 5.3058
+     - 770.99
+     - 2487.9
+     - 97.19
+     - 883.7
+     - 5.6968
+     - 770.61
+     - 1644.7
+   * - sf_hot_low_3v6
+     - 4.9834
+     - 706.75
+     - 2479.4
+     - 75.41
+     - 844.63
+     - 5.3971
+     - 706.11
+     - 1629.4
+   * - sf_cold_3v0
+     - 4.4738
+     - 658.3
+     - 2454.2
+     - 60.35
+     - 917.73
+     - 4.7816
+     - 656.72
+     - 1610.3
+   * - sf_hot_3v0
+     - 4.1985
+     - 603.61
+     - 2451.4
+     - 37.17
+     - 867.54
+     - 4.5233
+     - 602.24
+     - 1572.9
+   * - ss_hot_low_3v0
+     - 4.7708
+     - 698.97
+     - 2412.8
+     - 46.49
+     - 775.97
+     - 5.0901
+     - 695.57
+     - 1530.7
+   * - sf_hot_low_3v0
+     - 4.7889
+     - 701.26
+     - 2450.6
+     - 47.11
+     - 817.14
+     - 5.1169
+     - 699.34
+     - 1572.9
+
+Every row of the eye benches holds at every crossing. idd is highest at ff_cold (5.31 mA at 400 Mb/s, 5.71 mA at 600 Mb/s), where the output current is highest, and the 6 mA row binds only at 400 Mb/s. The eye is lowest at ff_hot_high_3v0 and fs_hot_high_3v0 (531.7 and 531.9 mV), the crossings of the least VOD, and narrowest at ss_hot (2412.2 ps). The sink's drain comes lowest at the headroom corner ss_hot_low_3v0 (776.0 mV), 113 mV above the project's row ``sink_vds_min``, and the common mode moves most at sf_cold_low_3v6 (97.2 mV at 400 Mb/s, 110.9 mV at 600 Mb/s).
+
+At 400 Mb/s the locked corners of this run differ from those of ``signoff sim signoff/lvds_tx.toml eye400 eye600 --samples 0`` on the same commit by up to 3.2 mV in vos_pp (sf), 3.5 ps in eye_width (ss_hot) and 0.9 mV in sink_vds_min (sf), and tt not at all. Each ``signoff`` command extracts the layout again, and the two extracted netlists differ in the names and order of their nets and devices. With the same devices the transient then takes other time steps (3891 and 3912 points at ss_hot).
 
 Switch levels
 -------------

@@ -118,3 +118,12 @@ def run_at_head(bench, workdir):
     commit = git("rev-parse", "--short", "HEAD").strip()
     return commit, run_bench(ROOT / "benches" / bench, "tt", workdir, netlist=netlist)
 
+
+def prbs7_bits(count):
+    """Bits sent by q7 of a register q1..q7 from the all-ones seed, q1 fed with q7 xor q6."""
+    register = [1] * 7
+    bits = []
+    for _ in range(count):
+        bits.append(register[6])
+        register = [register[6] ^ register[5]] + register[:6]
+    return bits

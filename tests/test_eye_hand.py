@@ -112,3 +112,14 @@ def test_eye_width_within_bit_less_one_edge(eye, edges):
     edge = (sum(edges["rise"]) / len(edges["rise"]) + sum(edges["fall"]) / len(edges["fall"])) / 2
     # a settled pattern moves the crossings by far less than one 20 to 80% edge
     assert BIT * 1e12 - edge <= eye["eye_width"][0] <= BIT * 1e12
+
+
+def test_bench_and_data_study_read_the_same_common_mode_and_sink(eye, tmp_path):
+    sys.path.insert(0, str(ROOT / "studies"))
+    import transitions
+
+    study = transitions.run("tt", tmp_path, 16, 127, NETLIST)
+    # the study steps at 10 ps and the bench at up to 100 ps, which read vos_pp 3.1 mV lower on the
+    # extracted netlist at tt; a halved or doubled reading still falls outside
+    assert eye["vos_pp"][0] == pytest.approx(study["vos_pp"], rel=0.15)
+    assert eye["sink_vds_min"][0] == pytest.approx(study["nbot_min"], abs=10)

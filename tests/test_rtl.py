@@ -6,7 +6,7 @@ import pytest
 from spicelib import RawRead
 
 from bolvod import kit
-from spice import ROOT
+from spice import ROOT, prbs7_bits
 
 BITS = 127
 BIT = 2.5e-9
@@ -14,16 +14,6 @@ VHIGH = 3.3
 # time points of the source transient, about five times the 4091 of a run of 127 bits
 POINTS = 20000
 BUILD = ROOT / "build" / "rtl"
-
-
-def model_bits(count):
-    """Bits sent by q7 of a register q1..q7 from the all-ones seed, q1 fed with q7 xor q6."""
-    register = [1] * 7
-    bits = []
-    for _ in range(count):
-        bits.append(register[6])
-        register = [register[6] ^ register[5]] + register[:6]
-    return bits
 
 
 def parse_bits(text, count):
@@ -114,16 +104,16 @@ write prbs7.raw v(out)
 
 
 def test_rtl_matches_model(rtl_bits):
-    assert_same(model_bits(BITS), rtl_bits, "model and RTL")
+    assert_same(prbs7_bits(BITS), rtl_bits, "model and RTL")
 
 
 def test_xspice_source_matches_rtl_and_model(xspice_bits, rtl_bits):
-    assert_same(model_bits(BITS), xspice_bits, "model and XSPICE source")
+    assert_same(prbs7_bits(BITS), xspice_bits, "model and XSPICE source")
     assert_same(rtl_bits, xspice_bits, "RTL and XSPICE source")
 
 
 def test_one_flipped_bit_is_reported_with_its_index():
-    reference = model_bits(BITS)
+    reference = prbs7_bits(BITS)
     for index in (0, 6, 63, BITS - 1):
         flipped = list(reference)
         flipped[index] ^= 1
@@ -133,14 +123,14 @@ def test_one_flipped_bit_is_reported_with_its_index():
 
 
 def test_bit_line_is_parsed_strictly():
-    good = "".join(map(str, model_bits(BITS)))
-    assert parse_bits(good + "\n", BITS) == model_bits(BITS)
+    good = "".join(map(str, prbs7_bits(BITS)))
+    assert parse_bits(good + "\n", BITS) == prbs7_bits(BITS)
     for text in ("", good[:-1] + "\n", good + "0\n", good + "\n" + good + "\n", good.replace("0", "x", 1),
                  good + "\nprbs7_tb.v:37: $finish called at 320000 (1s)\n"):
         with pytest.raises(ValueError):
             parse_bits(text, BITS)
     with pytest.raises(ValueError):
-        mismatches(model_bits(BITS), model_bits(BITS - 1))
+        mismatches(prbs7_bits(BITS), prbs7_bits(BITS - 1))
 
 
 def test_rtl_repeats_every_127_bits_and_no_sooner(rtl_bits):

@@ -3,6 +3,7 @@
 import subprocess
 
 from bolvod import kit
+from spice import prbs7_bits
 
 BIT = 2.5e-9
 LEAD = 2
@@ -30,16 +31,6 @@ ERRORS = "0 0 0 0 0 0 0 0"
 COMPARED = "1 1 1 1 1 1 1 0"
 
 
-def prbs7(count):
-    """Bits of x^7 + x^6 + 1 from the all-ones seed, the last stage being the bit sent."""
-    stages = [1] * 7
-    bits = []
-    for _ in range(count):
-        bits.append(stages[6])
-        stages = [stages[6] ^ stages[5]] + stages[:6]
-    return bits
-
-
 def span():
     """Start and end of the measured output bits."""
     start = (LEAD - 0.5) * BIT + LATENCY
@@ -47,7 +38,7 @@ def span():
 
 
 STOP = (LEAD + 128) * BIT + LATENCY
-SENT = prbs7(LEAD + 130)
+SENT = prbs7_bits(LEAD + 130)
 
 
 def crossing(bit):
