@@ -221,11 +221,18 @@ def heights(samples, sent):
 
 
 def crossing_phases(run, waves):
-    """Phase of every zero crossing of OUTP - OUTN in the measured span, in [-bit/2, bit/2)."""
+    """Phase of every zero crossing of OUTP - OUTN in the measured span, within half a bit of their mean."""
     bit = run["bit"]
     start, end = output_span(run)
     times = crossings(waves["time"], waves["outp"] - waves["outn"], 0.0, start, end)
-    return np.mod(times - start + bit / 2, bit) - bit / 2
+    if len(times) == 0:
+        return times
+
+    # the phases wrap about their circular mean, so that crossings half a bit from the nominal one,
+    # where the written latency is off by that much, are not split across the wrap
+    phases = np.mod(times - start, bit)
+    centre = np.angle(np.mean(np.exp(2j * np.pi * phases / bit))) / (2 * np.pi) * bit
+    return np.mod(phases - centre + bit / 2, bit) - bit / 2 + centre
 
 
 def figures(run, waves):

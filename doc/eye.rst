@@ -86,7 +86,7 @@ OUTP - OUTN, the common mode and the sink node are read from ``eye.raw`` with li
 
 The eye is folded at the bit period. Each measured bit k is sampled at (k - 1/2) bit + latency + p, for phases p from 0 to below one bit in steps of 1 ps. The value sent as bit k is read from v(din) at k bit, and a level above half the greatest v(din) is a one. At each phase the height is the least sample of the ones minus the greatest sample of the zeros, and eye_height is the greatest of these heights.
 
-For eye_width every zero crossing of OUTP - OUTN inside the output span is taken, and its phase is its distance from the nearest nominal crossing, in [-bit/2, bit/2). eye_width is one bit less the difference between the latest and the earliest phase. With no crossing, or with eye_height of 0 or less, the eye is closed and eye_width is 0.
+For eye_width every zero crossing of OUTP - OUTN inside the output span is taken, and its phase is its time after the nominal crossing, modulo one bit. The phases are unwrapped to within half a bit of their circular mean, so that crossings that lie near half a bit from the nominal ones are not split. eye_width is one bit less the difference between the latest and the earliest phase. With no crossing, or with eye_height of 0 or less, the eye is closed and eye_width is 0.
 
 Lead-in and time step
 ---------------------

@@ -106,6 +106,8 @@ def test_idd_against_static_current_and_predriver_charge(eye, tmp_path):
     expected = (static + dynamic) * 1e3
     # the pre-driver is about a seventh of idd, so 10% holds its estimate and still fails a factor of 2
     assert eye["idd"][0] == pytest.approx(expected, rel=0.10)
+    # its own share is held within a factor of 1.5 either way, since the junction per um of width is a guess
+    assert 1 / 1.5 < (eye["idd"][0] * 1e-3 - static) / dynamic < 1.5
 
 
 def test_eye_width_within_bit_less_one_edge(eye, edges):

@@ -102,6 +102,17 @@ def test_eye_of_known_height_and_width(tmp_path):
     assert rows["eye_width"] == pytest.approx(2500 - 120, abs=WIDTH_PS)
 
 
+@pytest.mark.parametrize("shift", [0.49, 0.51], ids=["under half a bit", "over half a bit"])
+def test_width_of_crossings_half_a_bit_from_the_latency(tmp_path, shift):
+    offsets = {CROSSINGS[10]: -70 * PS, CROSSINGS[40]: 50 * PS}
+    plain = figures(tmp_path / "plain", offsets=offsets)
+    log = tmp_path / "plain" / "run.log"
+    moved = re.sub(r" latency \S+", f" latency {waves.LATENCY + shift * waves.BIT:g}", log.read_text())
+    result = with_log(log, tmp_path, moved)
+    assert passes(result)["eye_width"] == pytest.approx(plain["eye_width"], abs=WIDTH_PS)
+    assert plain["eye_width"] == pytest.approx(2500 - 120, abs=WIDTH_PS)
+
+
 @pytest.mark.parametrize("first, second", [(0.30, 0.28), (0.28, 0.30)], ids=["lower second", "lower first"])
 def test_lowest_one_in_either_order(tmp_path, first, second):
     rows = figures(tmp_path, levels={ONES[10]: first, ONES[50]: second})
