@@ -92,7 +92,7 @@ The eye benches run one period of PRBS7 at 400 and 600 Mb/s after 8 bits of lead
 
 Every eye row is met at every locked corner. idd comes nearest its limit at ff_cold, 0.69 mA under 6 mA, where the output current is highest. At 600 Mb/s idd rises to 5.71 mA at ff_cold, and the eye loses at most 2.1 mV of height against 400 Mb/s (ss_hot). The fault predriver_overlap_lost drives each NMOS switch from the gate net of the PMOS switch of its leg, which removes the make-before-break overlap of the NMOS pair. On the schematic at tt it drops the sink's drain to 294 mV during the pattern, against 940 mV without it, and lifts vos_pp to 256 mV, while bit_errors stays 0 (single runs of eye400 outside CI). In `signoff run` it must fail `sink_vds_min`, and in the CI run it did at every corner, with the sink's drain at 275 mV (ss_hot) to 326 mV (ff_cold).
 
-At tt on the schematic, `tests/test_eye_hand.py` compares the eye figures with hand calculations and with the data study (Studies, Data at 400 Mb/s). The values below come from one run of its steps on the schematic of commit 61905d6. eye_height reads 645.94 mV against 646.97 mV, twice the dc bench's VOD less the settling of a single pole of the edges bench's rise time (within 5%). idd reads 4.279 mA against 4.390 mA, the static supply current of 3.783 mA plus 0.607 mA for 6.02 pC of pre-driver charge, estimated from gate areas and drain widths, at 64 transitions in 127 bits (within 10%). The part above the static current, 0.496 mA, is held within a factor of 1.5 of that estimate. eye_width reads 2463.5 ps, between the bit less one 20 to 80% edge (2311 ps) and the bit. vos_pp and sink_vds_min read 43.36 and 939.95 mV against 44.74 and 941.03 mV from the data study over the same 127 bits at steps of 10 ps (within 15% and 10 mV).
+At tt on the schematic, `tests/test_eye_hand.py` compares the eye figures with hand calculations and with the data study (Studies, Data at 400 Mb/s). The values in this paragraph come from one run of its steps on the schematic of commit 61905d6. eye_height reads 645.94 mV against 646.97 mV, twice the dc bench's VOD less the settling of a single pole whose 20 to 80% time is the edges bench's slower edge (within 5%). idd reads 4.279 mA against 4.390 mA, the static supply current of 3.783 mA plus 0.607 mA for 6.02 pC of pre-driver charge, estimated from gate areas and drain widths, at 64 transitions in 127 bits (within 10%). The part above the static current, 0.496 mA, is held within a factor of 1.5 of that estimate. eye_width reads 2463.5 ps, between the bit less one 20 to 80% edge (2311 ps) and the bit. vos_pp and sink_vds_min read 43.36 and 939.95 mV against 44.74 and 941.03 mV from the data study over the same 127 bits at steps of 10 ps (within 15% and 10 mV).
 
 The trust check of the same CI run (`make trust`) compares the tool's tt predictions of the nine sized devices with the operating point of the committed schematic. The worst differences are +0.08% in ID (xms), +0.34% in gm (xmn1) and -0.10% in VDSsat (xmn1), against the 10% bound. The predicted sigma of I_OUT / I_OUT, 0.629%, gives 2.013 mV of VOD, and the 40 mismatch samples of the dc bench gave 2.024 mV, a ratio of 0.995 against the bounds 1/1.5 and 1.5.
 
